@@ -26,3 +26,27 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 	xschem -n -s -q -x --rcfile xschemrc -o build/netlist -N $*.spice $< </dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 	@! grep -q -e 'IS MISSING' -e '^?' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
+
+# --------------------------------------------------------------------------
+# Benches, tests and sign-off
+# --------------------------------------------------------------------------
+
+.PHONY: reading test sim signoff cells-benches clean
+
+reading: netlist
+	tclsh benches/reading.tcl 50
+
+test: netlist
+	tclsh tests/run.tcl
+
+sim: netlist
+	signoff sim signoff/grosc.toml loop --corner tt
+
+signoff: netlist
+	signoff run signoff/grosc.toml
+
+cells-benches: netlist
+	for deck in benches/cells/*_tb.sp; do ngspice -b $$deck || exit 1; done
+
+clean:
+	rm -rf build

@@ -7,7 +7,7 @@ E {}
 T {tapbuf.sch: squaring buffer for a slow ring node} 0 -400 0 0 0.4 0.4 {}
 T {long: limits crowbar on the 3.5 us ramp, 0.45 um2 on the ring node} 400 -245 0 0 0.2 0.2 {}
 T {as MP1} 400 -125 0 0 0.2 0.2 {}
-T {short: its higher threshold halves the crowbar and stops MN1 leaking at ff, 70 C} 400 -5 0 0 0.2 0.2 {}
+T {short: its higher threshold cuts the crowbar, and the leakage of MN1 at ff, 70 C} 400 -5 0 0 0.2 0.2 {}
 T {n1 edges take up to 200 ns, so the weak side stays long} 1400 -245 0 0 0.2 0.2 {}
 T {minimum: least leakage, no more crowbar than a long device} 1400 -125 0 0 0.2 0.2 {}
 T {a level-shifter input, the OUT inverter and wire} 2400 -245 0 0 0.2 0.2 {}

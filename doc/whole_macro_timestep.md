@@ -1,0 +1,33 @@
+# Whole-macro transient stops at the first tap edges
+
+## Failure
+The whole macro (grosc_analog with the bench's sensor, supplies and codes),
+tt, 1.0 V, 27 C, schematic, stops with "Timestep too small" between 2.0 and
+2.6 ms after enable, when the two rings, which start in phase from the same
+reset, give their first tap edges. It stops in the loop bench (at 2.2 ms), in
+the trim bench's characterisation runs and in hand runs of the same netlist.
+
+## What was tried
+Each line is one hand run of the same netlist with one change.
+
+| Change | Result |
+|---|---|
+| rings, bias and banks only, b_out held by a source | runs 3 ms to the end |
+| flip-flop removed, b_out held by resistors | stops at 2.36 ms |
+| level shifters removed | stops at 2.02 ms |
+| flip-flop and level shifters at L = 0.5 um | stops at 2.02 ms |
+| tap buffers replaced by plain inverters | stops at 2.02 ms |
+| sensor's ESD diodes removed | stops at 2.02 ms |
+| gear or trap, reltol 1e-3 or 1e-4, maxord 1 | stops at 2.02 to 2.14 ms |
+| gmin 1e-10, rshunt 1e10 or 1e14, klu, itl4 200 | stops at 2.02 to 2.12 ms |
+| supply of 1 mOhm or 10 Ohm, with or without decoupling | stops at 2.02 to 2.56 ms |
+| step cap of 200 ns instead of 2 us | stops at 2.18 ms |
+
+No node leaves the rails at the stop. At that instant the SCO and DCO tap
+buffers switch within a few ns of each other, so the flip-flop samples its D
+input on its clock edge, and the floating bottom plates of the off bank bits
+move with the DCO's loaded node.
+
+## State
+Not fixed. Every row that needs the locked loop is on the pending list with
+this note as its reason.
