@@ -31,7 +31,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 # Benches, tests and sign-off
 # --------------------------------------------------------------------------
 
-.PHONY: reading test sim signoff cells-benches clean
+.PHONY: reading test sim signoff cells-benches clean review-r1
 
 reading: netlist
 	tclsh benches/reading.tcl 50
@@ -50,3 +50,7 @@ cells-benches: netlist
 
 clean:
 	rm -rf build
+
+# Review benches, too long for CI; their results are recorded in doc/
+review-r1: netlist
+	for corner in tt ss ff; do tclsh benches/r1_ring.tcl $$corner || exit 1; done

@@ -30,8 +30,9 @@ it. Where that test has not run yet, the table says so.
      - high
      - k = 4 unit starvers a side in stage_load, as repeated instances.
      - stage_load is built with k = 4. The DCO ring bench at the top codes
-       (node 1's distance from its rail) is not written yet, because the
-       whole-macro transient does not complete (section 3). The error rows
+       with b_out held high (make review-r1, at tt, ss and ff) is written. At
+       tt it stops at 2.05 ms, before the first full period, for the reason
+       in section 3, so no rail distance has been measured. The error rows
        are pending for the same reason.
    * - R2
      - A ring-to-ring sigma(dVt) of 0.5 mV gives 0.6 %FS of ratio drift after
@@ -47,7 +48,10 @@ it. Where that test has not run yet, the table says so.
      - high
      - Each ring takes NB and PB through its own 50 kOhm rhigh and local
        decoupling, bypassed by EN and a timer at start-up.
-     - Built in bias. The SCO-period and lock-range benches have not run.
+     - Built in bias. The SCO-period bench (DCO stopped, b_out low,
+       alternating and high) and the lock-range bench of two free-running
+       rings are not written yet, because neither could complete before the
+       whole-macro stop is mended.
    * - R4
      - The error budget left out the trim count, the end on a Cm step and the
        Cm half LSB, and summed to 2.3 to 2.5 %FS.
@@ -69,8 +73,9 @@ it. Where that test has not run yet, the table says so.
      - medium
      - k = 4, and the corner benches print node 1's distance from its rail at
        each Cm change.
-     - k = 4 is built. The printed distance needs the DCO ring bench, which is
-       not written yet.
+     - k = 4 is built. The DCO ring bench prints node 1's distance from its
+       rail at the clock edge and before each edge, but has not completed a
+       period yet (see R1).
    * - R7
      - The 8-bit Co bank had no code to spare past +2.7 sigma at ff and bcs.
      - medium

@@ -22,11 +22,22 @@ Each line is one hand run of the same netlist with one change.
 | gmin 1e-10, rshunt 1e10 or 1e14, klu, itl4 200 | stops at 2.02 to 2.12 ms |
 | supply of 1 mOhm or 10 Ohm, with or without decoupling | stops at 2.02 to 2.56 ms |
 | step cap of 200 ns instead of 2 us | stops at 2.18 ms |
+| grosc_core alone, b_out held high through 10 kOhm, top codes | stops at 2.05 ms |
+| linear 50 kOhm in place of the rhigh line resistors | stops at 3.04 ms |
+| abstol 1e-10, vntol 1e-5, rshunt 1e11, reltol 2e-4 | stops at 2.02 to 2.14 ms |
 
 No node leaves the rails at the stop. At that instant the SCO and DCO tap
 buffers switch within a few ns of each other, so the flip-flop samples its D
 input on its clock edge, and the floating bottom plates of the off bank bits
 move with the DCO's loaded node.
+
+A reduced bench of two tap buffers and the flip-flop, driven by 5 us ramps
+from one 10 Ohm supply, was run over a grid of ten input offsets and edge
+times. It stopped in 8 to 9 of the 10 cases with the flip-flop present or
+absent, in 4 of 10 with the two tap buffers alone, and in none with one tap
+buffer alone. The stop therefore needs two cells that switch at nearly the
+same instant from one supply, and does not need the flip-flop. The model
+parameter that causes it has not been found.
 
 ## State
 Not fixed. Every row that needs the locked loop is on the pending list with
