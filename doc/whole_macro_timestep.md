@@ -40,5 +40,10 @@ same instant from one supply, and does not need the flip-flop. The model
 parameter that causes it has not been found.
 
 ## State
-Not fixed. Every row that needs the locked loop is on the pending list with
-this note as its reason.
+Not fixed. A design that never lets a regenerative cell see a slow edge (a
+faster squaring stage ahead of the flip-flop and level shifters) is the next
+attempt; a Schmitt first stage in tapbuf alone was tried and still stopped at
+2.04 ms. Every row that needs the locked loop is on the pending list with this
+note as its reason. The loop bench must also check that b_out changes only
+just after a DCO rising edge, since a wrong Newton solution can flip the
+flip-flop without stopping the run.
