@@ -62,12 +62,6 @@ C {lab_pin.sym} 1420 0 0 1 {name=l34 lab=IBIAS}
 C {lab_pin.sym} 1380 30 0 0 {name=l35 lab=VSS}
 C {lab_pin.sym} 1380 0 0 0 {name=l36 lab=VSS}
 T {about 10 nA once NB is up, so the timer starts with the bias} 1440 -20 0 0 0.2 0.2 {}
-C {lv_nmos.sym} 1400 120 0 1 {name=MN5 w=40e-6 l=40e-6}
-C {lab_pin.sym} 1380 90 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 1420 120 0 1 {name=l38 lab=timer}
-C {lab_pin.sym} 1380 150 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1380 120 0 0 {name=l40 lab=VSS}
-T {MOS timing cap, about 25 pF: releases near 1.8 ms at tt} 1440 100 0 0 0.2 0.2 {}
 C {lv_pmos.sym} 1800 -120 0 1 {name=MP6 w=0.5e-6 l=4e-6}
 C {lab_pin.sym} 1780 -150 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1820 -120 0 1 {name=l42 lab=timer}
@@ -223,6 +217,10 @@ C {lab_pin.sym} 520 240 0 1 {name=l914 lab=byp}
 C {lab_pin.sym} 480 270 0 0 {name=l915 lab=VSS}
 C {lab_pin.sym} 480 240 0 0 {name=l916 lab=VSS}
 T {boost off after start-up} 540 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 300 0 0 {name=C5 model=cap_cmim w=129e-6 l=129e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 0 {name=l951 lab=timer}
+C {lab_pin.sym} 1600 330 0 0 {name=l952 lab=VSS}
+T {25 pF MIM timing cap: releases near 1.8 ms at tt, no gate leakage} 1630 290 0 0 0.2 0.2 {}
 C {iopin.sym} -200 -240 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -210 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -180 0 0 {name=p3 lab=IBIAS}

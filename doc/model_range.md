@@ -9,7 +9,7 @@ W from 0.15 to 10 um for one finger. The first cut uses longer devices:
 | stage, stage_load, bias | NMOS starvers and diodes | 3.8 um / 100 um, 1.27 um / 100 um |
 | stage, stage_load, bias | PMOS starvers and diode | 6 um / 20 um, 2 um / 20 um |
 | bias | timer sink, PB boost sink | 0.15 um / 100 um, 3.8 um / 100 um |
-| bias | timer MOS capacitor | 40 um / 40 um |
+| bias | timer MOS capacitor (replaced, see below) | 40 um / 40 um |
 
 The model evaluates them without a message, so their currents, capacitances
 and mismatch are extrapolated. The timer capacitor also leaks about 206 nA at
@@ -18,7 +18,11 @@ and mismatch are extrapolated. The timer capacitor also leaks about 206 nA at
 so it draws about 0.2 uA in standby.
 
 ## Fix
-Not made yet. Each long device is to become a series stack of unit devices
+The timer capacitor is now a 25 pF cap_cmim. A bias-only run at tt, 1.0 V,
+27 C (schematic, by hand) then releases the bypass 2.0 ms after enable, the
+NB line settles at the diode's 0.369 V and the cell draws 91 nA from VDDA.
+
+The long transistors are not changed yet. Each long device is to become a series stack of unit devices
 within the range (for example ten 3.8 um / 10 um NMOS for one starver, which
 keeps the 380 um2 gate area and its sigma(Vt)), and the timer capacitor a
 cap_cmim. The sizes of section 3 of the architecture still hold; only the
