@@ -69,6 +69,6 @@ trimmed run are recorded below from the run that made them.
 
 | Run | Figure | Machine |
 |---|---|---|
-| whole CI run, clean clone, every whole-macro run stopping at 2.0 ms | 312 s wall, SIGNOFF OPEN | 8 cores |
+| whole CI run, clean clone, every whole-macro run stopping at 2.0 ms | 265 s wall, SIGNOFF OPEN | 8 cores |
 | one trim characterisation (stops at 2.0 ms) | 13.1 s CPU | 1 core |
 | loop, trimmed | not measured (stop at 2.0 ms) | 1 core |
