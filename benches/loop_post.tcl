@@ -2,19 +2,17 @@
 # loop_post.tcl: duty, span and core power of the loop bench
 # ==========================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl measure.tcl]
+source [file join [file dirname [file normalize [info script]]] macro.tcl]
 
 set lock_cycles    64
 set measure_cycles 256
 
 proc run_figures {file} {
     global lock_cycles measure_cycles
-    set table [measure::read_table $file]
-    set time  [measure::column $table time]
-    set vddl  [measure::column $table v(vddl)]
-    set level [expr {[lindex $vddl end] / 2.0}]
-    set cycles [measure::dco_cycles $time [measure::column $table v(clk)] [measure::column $table v(bout)] $level]
+    set run    [macro::cycles $file]
+    set table  [dict get $run table]
+    set time   [dict get $run time]
+    set cycles [dict get $run cycles]
     set needed [expr {$lock_cycles + $measure_cycles}]
     if {[llength $cycles] < $needed} {
         error "$file holds [llength $cycles] DCO cycles, $needed needed"
@@ -25,7 +23,7 @@ proc run_figures {file} {
     set start [lindex $cycles $lock_cycles 0]
     set end   [lindex $cycles [expr {$needed - 1}] 1]
     set power [expr {[measure::supply_power $time [measure::column $table v(vdda)] [measure::column $table i(vdda)] $start $end]
-                   + [measure::supply_power $time $vddl [measure::column $table i(vddl)] $start $end]}]
+                   + [measure::supply_power $time [measure::column $table v(vddl)] [measure::column $table i(vddl)] $start $end]}]
     return [list $duty $power]
 }
 

@@ -11,6 +11,49 @@ source [file join $macro::root tcl measure.tcl]
 source [file join $macro::root tcl trim.tcl]
 
 # --------------------------------------------------------------------------
+# Running a deck
+# --------------------------------------------------------------------------
+
+# Writes DECK (a list of lines) to FOLDER/NAME.sp, runs ngspice there and
+# adds its CPU seconds to macro::cpu. Any error line in the log fails.
+proc macro::run {folder name deck} {
+    set path [file join $folder "$name.sp"]
+    set handle [open $path w]
+    puts $handle [join $deck \n]
+    close $handle
+
+    set log [file join $folder "$name.log"]
+    set times [file join $folder "$name.cpu"]
+    set script {cd "$(dirname "$0")"; TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"}
+    set failed [catch {exec bash -c $script $path $log $times} message]
+    set text [read [set handle [open $log]]][close $handle]
+    foreach pattern {{Timestep too small.*} {simulation\(s\) aborted} {^Error.*} {no such vector.*}} {
+        if {[regexp -line -- $pattern $text line]} {
+            error "ngspice failed on $name: $line (see $log)"
+        }
+    }
+    if {$failed} {
+        error "ngspice failed on $name: $message (see $log)"
+    }
+    variable cpu
+    set cpu [expr {$cpu + [tcl::mathop::+ {*}[read [set handle [open $times]]]]}][close $handle]
+}
+
+# The kit's model sections of a hand-run deck at CORNER (tt, ss or ff),
+# for decks run outside the sign-off, which supplies its own header.
+proc macro::kit_models {corner} {
+    global env
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    array set caps {tt typ ss wcs ff bcs}
+    return [list \
+        ".lib [file join $models cornerMOSlv.lib] mos_$corner" \
+        ".lib [file join $models cornerRES.lib] res_$caps($corner)" \
+        ".lib [file join $models cornerCAP.lib] cap_$caps($corner)" \
+        ".lib [file join $models cornerDIO.lib] dio_$corner" \
+        ".option reltol=1e-4 method=gear"]
+}
+
+# --------------------------------------------------------------------------
 # One ngspice session
 # --------------------------------------------------------------------------
 
@@ -50,26 +93,7 @@ proc macro::session {name runs {overrides {}}} {
     }
     lappend deck ".endc" ".end"
 
-    set path [file join $folder "$name.sp"]
-    set handle [open $path w]
-    puts $handle [join $deck \n]
-    close $handle
-
-    set log [file join $folder "$name.log"]
-    set times [file join $folder "$name.cpu"]
-    set script {TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"}
-    set failed [catch {exec bash -c $script $path $log $times} message]
-    set text [read [set handle [open $log]]][close $handle]
-    foreach pattern {{Timestep too small.*} {simulation\(s\) aborted} {^Error.*} {no such vector.*}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "ngspice failed on $name: $line"
-        }
-    }
-    if {$failed} {
-        error "ngspice failed on $name: $message"
-    }
-    variable cpu
-    set cpu [expr {$cpu + [tcl::mathop::+ {*}[read [set handle [open $times]]]]}][close $handle]
+    run $folder $name $deck
     foreach file $files {
         if {![file exists $file]} {
             error "ngspice wrote no $file"

@@ -2,27 +2,21 @@
 # r1_ring.tcl: DCO node 1 rail distance and period against load
 # ==========================================================================
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root tcl measure.tcl]
+source [file join [file dirname [file normalize [info script]]] macro.tcl]
+set root $macro::root
 
 # corner: tt (default), ss or ff, as the kit's sections name them
 set corner  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
 array set supply {tt 1.0 ss 0.9 ff 1.1}
 array set kelvin {tt 27 ss 0 ff 70}
-array set caps   {tt typ ss wcs ff bcs}
 set folder [file join $root build review r1_$corner]
-set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 file mkdir $folder
 file copy -force [file join $root .spiceinit] $folder
 
 # top of both banks with b_out held high is the heaviest node 1
 set loads {{511 127} {384 96} {256 64} {128 32}}
 
-set deck [list "* grosc DCO ring at the top codes, $corner" \
-    ".lib [file join $models cornerMOSlv.lib] mos_$corner" \
-    ".lib [file join $models cornerRES.lib] res_$caps($corner)" \
-    ".lib [file join $models cornerCAP.lib] cap_$caps($corner)" \
-    ".option reltol=1e-4 method=gear" ".temp $kelvin($corner)" \
+set deck [list "* grosc DCO ring at the top codes, $corner" {*}[macro::kit_models $corner] ".temp $kelvin($corner)" \
     ".param vdd = $supply($corner)" ".param co = 511" ".param cm = 127"]
 foreach cell {stage stage_load bias cobank cmbank tapbuf} {
     lappend deck ".include [file join $root build netlist $cell.spice]"
@@ -53,14 +47,7 @@ foreach load $loads {
     incr index
 }
 lappend deck ".endc" ".end"
-set handle [open [file join $folder r1.sp] w]
-puts $handle [join $deck \n]
-close $handle
-
-cd $folder
-if {[catch {exec ngspice -b r1.sp > r1.log 2>@1} message]} {
-    error "ngspice failed: $message (see $folder/r1.log)"
-}
+macro::run $folder r1 $deck
 
 # ---- rail distance of node 1 ----
 set index 0

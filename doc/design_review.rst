@@ -139,6 +139,6 @@ here for those parts and each case stands on the pending list.
 ================================
 
 The whole-macro transient stops with "timestep too small" at the first tap
-edges, about 2.0 ms after enable, so no bench that needs the locked loop has
+edges, 1.3 to 2.6 ms after enable, so no bench that needs the locked loop has
 completed. The cause and the attempts are recorded in the note on the
 whole-macro timestep.

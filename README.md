@@ -41,7 +41,7 @@ signoff/pending with its reason.
 | Tap buffer supply current | 8.8 nA | tapbuf budget 30 nA | schematic | benches/cells/tapbuf_tb.sp, tt |
 | Flip-flop clock to Q, ss 0.9 V 0 C | 2.05 ns | dff budget 1 us | schematic | benches/cells/dff_tb.sp, ss |
 | Level shifter flips at VDDA 0.9 V, VDDL 1.32 V | yes | lshift budget | schematic | benches/cells/lshift_tb.sp, ss |
-| function_typical, power, trim and trimmed rows | not measured | all | schematic | signoff run, stops at 2.0 ms |
+| function_typical, power, trim and trimmed rows | not measured | all | schematic | signoff run, stops at the first tap edges (1.3 ms since the MIM timer) |
 
 ## 3. Use
 
@@ -71,4 +71,4 @@ trimmed run are recorded below from the run that made them.
 |---|---|---|
 | whole CI run, clean clone, every whole-macro run stopping at 2.0 ms | 265 s wall, SIGNOFF OPEN | 8 cores |
 | one trim characterisation (stops at 2.0 ms) | 13.1 s CPU | 1 core |
-| loop, trimmed | not measured (stop at 2.0 ms) | 1 core |
+| loop, trimmed | not measured (stops at the first tap edges) | 1 core |

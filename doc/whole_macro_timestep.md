@@ -3,7 +3,7 @@
 ## Failure
 The whole macro (grosc_analog with the bench's sensor, supplies and codes),
 tt, 1.0 V, 27 C, schematic, stops with "Timestep too small" between 2.0 and
-2.6 ms after enable, when the two rings, which start in phase from the same
+2.6 ms after enable (1.3 ms since the bias timer became a MIM capacitor and the rings start sooner), when the two rings, which start in phase from the same
 reset, give their first tap edges. It stops in the loop bench (at 2.2 ms), in
 the trim bench's characterisation runs and in hand runs of the same netlist.
 
