@@ -51,6 +51,53 @@ cells-benches: netlist
 clean:
 	rm -rf build
 
-# Review benches, too long for CI; their results are recorded in doc/
+# Review benches, too long for CI; their results are recorded in doc/.
+# Each runs two ngspice at a time and falls back to the stand-in cards in
+# STANDIN_CARDS for a run that stops on the kit's cards.
+.PHONY: review-r3 review-bias standin-bound
+
 review-r1: netlist
-	for corner in tt ss ff; do tclsh benches/r1_ring.tcl $$corner || exit 1; done
+	tclsh benches/r1_ring.tcl tt ss ff ss_high ff_low
+
+review-r3: netlist
+	tclsh benches/r3_coupling.tcl a b
+
+review-bias: netlist
+	tclsh benches/bias_lines.tcl
+
+standin-bound: netlist
+	tclsh benches/standin_bound.tcl
+
+# --------------------------------------------------------------------------
+# Stand-in cards
+# --------------------------------------------------------------------------
+
+# A sign-off bench outside signoff, on a run-time copy of the kit's cards
+# with the gate current off, e.g. make standin BENCH=loop CORNER=tt. The
+# copy lies outside the repository and is never committed. DECK and POST,
+# or COMMAND and CELL, run a bench that signoff/grosc.toml does not hold.
+STANDIN_CARDS ?= /tmp/grosc-standin-cards
+export STANDIN_CARDS
+
+# Set on the command line only, so that the environment cannot leak in.
+BENCH   :=
+CORNER  := tt
+SAMPLE  :=
+AT      :=
+DECK    :=
+POST    :=
+COMMAND :=
+CELL    :=
+
+.PHONY: standin standin-cards tool-stop
+
+standin: netlist
+	tclsh tcl/standin.tcl run "$(BENCH)" "$(CORNER)" -sample "$(SAMPLE)" -at "$(AT)" \
+	    -deck "$(DECK)" -post "$(POST)" -command "$(COMMAND)" -cell "$(CELL)"
+
+standin-cards:
+	tclsh tcl/standin.tcl cards build/standin/cards
+
+# The kit's flip-flop under slow edges, on the kit's and the stand-in cards
+tool-stop:
+	tclsh benches/tool/dfrbp_stop.tcl

@@ -1,6 +1,6 @@
 grosc loop at mid codes, 5.0 and 6.5 pF
 * ==========================================================================
-* loop.sp: whole macro locking at the ends of the span
+* loop.sp: whole macro from enable through lock at both span ends
 * ==========================================================================
 
 .include fixture.spice
@@ -8,8 +8,8 @@ grosc loop at mid codes, 5.0 and 6.5 pF
 * --------------------------------------------------------------------------
 * Run settings
 * --------------------------------------------------------------------------
-* 64 cycles to lock and 256 to measure need about 7 ms after the bias
-* settles, at the 21 us period of 6.5 pF.
+* RUN comes about 0.3 ms after enable. Lock and 256 measured cycles then need
+* about 6 ms at the 20 us period of 5.0 pF and 7.5 ms at 6.5 pF.
 .param vdd       = 1.0
 .param vddl      = 1.2
 .param rh        = 50
@@ -19,20 +19,20 @@ grosc loop at mid codes, 5.0 and 6.5 pF
 .param t_enable  = 10e-6
 
 .control
-save time v(clk) v(bout) v(vdda) v(vddl) i(vdda) i(vddl)
+save time v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 1u 9.5m 0 2u
-wrdata loop_low.txt v(clk) v(bout) v(vdda) v(vddl) i(vdda) i(vddl)
+tran 1u 7.0m 0 2u
+wrdata loop_low.txt v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
+rusage all
 
 alterparam csens = 6.5e-12
 reset
-tran 1u 9.5m 0 2u
-wrdata loop_high.txt v(clk) v(bout) v(vdda) v(vddl) i(vdda) i(vddl)
-
-rusage cputime
+tran 1u 8.5m 0 2u
+wrdata loop_high.txt v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
+rusage all
 .endc
 
 .end

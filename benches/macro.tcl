@@ -114,56 +114,103 @@ proc macro::cycles {file} {
     return [dict create table $table time $time cycles $cycles]
 }
 
-# Mean periods of one characterisation run, from cycle SKIP on: the DCO's
-# b_out-low and b_out-high cycles, and the SCO over the same span.
-proc macro::periods {file skip} {
-    set run [cycles $file]
-    set cycles [lrange [dict get $run cycles] $skip end]
-    if {[llength $cycles] < 8} {
-        error "$file holds too few DCO cycles after the first $skip"
-    }
-    set classes [measure::classify_periods $cycles]
-    foreach bit {0 1} {
-        set periods [dict get $classes $bit]
-        if {[llength $periods] == 0} {
-            error "$file has no DCO cycle with b_out at $bit"
-        }
-        set mean($bit) [expr {[tcl::mathop::+ {*}$periods] / double([llength $periods])}]
-    }
-    set table [dict get $run table]
-    set vdda [lindex [measure::column $table v(vdda)] end]
-    set edges [measure::crossings [dict get $run time] [measure::column $table v(xdut.stap)] [expr {$vdda / 2.0}] rise]
-    set start [lindex $cycles 0 0]
-    set end   [lindex $cycles end 1]
-    set inside {}
-    foreach edge $edges {
-        if {$edge >= $start && $edge <= $end} {
-            lappend inside $edge
-        }
-    }
-    if {[llength $inside] < 2} {
-        error "$file has too few SCO edges"
-    }
-    set sco [expr {([lindex $inside end] - [lindex $inside 0]) / ([llength $inside] - 1)}]
-    return [dict create t0_period $mean(0) t1_period $mean(1) sco_period $sco]
-}
-
 # --------------------------------------------------------------------------
 # Characterisation and trim at 27 C and 1.0 V
 # --------------------------------------------------------------------------
 
-# Two short runs of the whole macro at the two tester loads, each with its
-# own codes, give the die's linear period model; the trim then runs on it.
+# Ring-only runs of the die at 27 C and 1.0 V, one at each tester load with
+# its own codes: the core with b_out held low, then high from t_bout. The
+# SCO period and both DCO periods of each run give the linear period model,
+# and the trim then runs on it.
 proc macro::characterise {} {
+    variable root
+    global env
+
     set runs [list \
-        [dict create csens 5.0e-12 co 256 cm 64 stop 2.9e-3] \
-        [dict create csens 6.5e-12 co 320 cm 96 stop 2.9e-3]]
-    set files [session characterise $runs {".temp 27" ".param vdd = 1.0"}]
+        [dict create csens 5.0e-12 co 256 cm 64] \
+        [dict create csens 6.5e-12 co 320 cm 96]]
+    set t_bout 0.75e-3
+    set stop   1.00e-3
+    set vectors {v(stap) v(dtap) v(run)}
+
+    set folder $env(SIGNOFF_DIR)
+    set first [lindex $runs 0]
+    set deck [list "* grosc ring-only characterisation" \
+        ".include \"$env(SIGNOFF_HEADER)\"" ".temp 27" ".param vdd = 1.0" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root benches rings.spice]\"" \
+        ".param rh = 50" ".param csens = [dict get $first csens]" \
+        ".param co = [dict get $first co]" ".param cm = [dict get $first cm]" \
+        ".param t_enable = 10e-6" ".param t_bout = $t_bout" \
+        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"]
+    set files {}
+    set index 0
+    foreach run $runs {
+        if {$index > 0} {
+            foreach key {csens co cm} {
+                lappend deck "alterparam $key = [dict get $run $key]"
+            }
+            lappend deck reset
+        }
+        set file [file join $folder "rings_$index.txt"]
+        lappend deck "tran 1u $stop 0 2u" "wrdata $file $vectors"
+        lappend files $file
+        incr index
+    }
+    lappend deck ".endc" ".end"
+    run $folder rings $deck
+
     set points {}
     foreach run $runs file $files {
-        lappend points [dict merge [dict remove $run stop] [periods $file 8]]
+        if {![file exists $file]} {
+            error "ngspice wrote no $file"
+        }
+        lappend points [dict merge $run [ring_periods $file $t_bout]]
     }
     set model [trim::fit_model $points]
     set codes [trim::run [list trim::count_model $model]]
-    return [dict create model $model codes $codes]
+    return [dict create model $model codes $codes points $points]
+}
+
+# SCO and DCO periods of one ring-only run at 1.0 V. Both rings speed up
+# together by several per cent until their lines have settled, about 0.28 ms
+# after RUN, so the windows start there, and each DCO period is also taken as
+# a ratio to the SCO period of its own window and scaled to the SCO period of
+# the b_out-high window. Two DCO cycles after the b_out step are left out.
+proc macro::ring_periods {file t_bout} {
+    set table [measure::read_table $file]
+    set time  [measure::column $table time]
+    set run   [measure::crossings $time [measure::column $table v(run)] 0.5 rise]
+    if {[llength $run] != 1} {
+        error "$file shows [llength $run] rising RUN edges, 1 expected"
+    }
+    set dco   [measure::crossings $time [measure::column $table v(dtap)] 0.5 rise]
+    set sco   [measure::crossings $time [measure::column $table v(stap)] 0.5 rise]
+    set start ""
+    foreach edge $dco {
+        if {$edge >= [lindex $run 0] + 0.28e-3} {
+            set start $edge
+            break
+        }
+    }
+    if {$start eq "" || $start >= $t_bout} {
+        error "$file has too few DCO cycles before b_out rises"
+    }
+    set after {}
+    foreach edge $dco {
+        if {$edge > $t_bout} {
+            lappend after $edge
+        }
+    }
+    set settled [lindex $after 2]
+    if {$settled eq ""} {
+        error "$file has too few DCO cycles after b_out rises"
+    }
+    set end [lindex $time end]
+
+    set low      [measure::window_period $dco $start $t_bout 5]
+    set sco_low  [measure::window_period $sco $start $t_bout 5]
+    set high     [measure::window_period $dco $settled $end 5]
+    set sco_high [measure::window_period $sco $settled $end 5]
+    return [dict create t0_period [expr {$low * $sco_high / $sco_low}] t1_period $high sco_period $sco_high]
 }

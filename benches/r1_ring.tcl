@@ -2,89 +2,91 @@
 # r1_ring.tcl: DCO node 1 rail distance and period against load
 # ==========================================================================
 
-source [file join [file dirname [file normalize [info script]]] macro.tcl]
-set root $macro::root
+source [file join [file dirname [file normalize [info script]]] ring_decks.tcl]
 
-# corner: tt (default), ss or ff, as the kit's sections name them
-set corner  [expr {[llength $argv] > 0 ? [lindex $argv 0] : "tt"}]
-array set supply {tt 1.0 ss 0.9 ff 1.1}
-array set kelvin {tt 27 ss 0 ff 70}
-set folder [file join $root build review r1_$corner]
-file mkdir $folder
-file copy -force [file join $root .spiceinit] $folder
+set names [expr {[llength $argv] ? $argv : {tt ss ff ss_high ff_low}}]
+set folder [file join $decks::root build review r1]
+decks::take_snapshot [file join $folder netlist]
 
-# top of both banks with b_out held high is the heaviest node 1
-set loads {{511 127} {384 96} {256 64} {128 32}}
+# top of both banks first: with b_out high it is the heaviest node 1
+set loads  {{511 127} {384 96} {256 64} {128 32}}
+set settle 350e-6
+set count  6
+set limit  2e-3
+array set cap_scale {typ 1.0 wcs 1.1 bcs 0.9}
 
-set deck [list "* grosc DCO ring at the top codes, $corner" {*}[macro::kit_models $corner] ".temp $kelvin($corner)" \
-    ".param vdd = $supply($corner)" ".param co = 511" ".param cm = 127"]
-foreach cell {stage stage_load bias cobank cmbank tapbuf} {
-    lappend deck ".include [file join $root build netlist $cell.spice]"
-}
-lappend deck ".include [file join $root spice grosc_core.spice]" \
-    ".func bit(code, index) {floor(code / pow(2, index)) - 2 * floor(code / pow(2, index + 1))}" \
-    "vdda vdda_src 0 {vdd}" "rdda vdda_src vdda 10" \
-    "vref vref 0 1.2" "ibias vref ibias 300n" \
-    "ven en_src 0 pwl(0 0 10u 0 10.2u 1.2)" "ren en_src en 10k" \
-    "vbout bout_src 0 {vdd}" "rbout bout_src bout 10k"
-set pins {}
-foreach bank {co cm} width {9 7} {
-    for {set index [expr {$width - 1}]} {$index >= 0} {incr index -1} {
-        lappend deck "v$bank$index ${bank}${index}_src 0 {1.2 * bit($bank, $index)}" "r$bank$index ${bank}${index}_src $bank$index 10k"
-        lappend pins $bank$index
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+# The lines settle with a time constant of about 95 us after RUN, so the
+# window opens 350 us after it.
+set jobs {}
+foreach name $names {
+    set corner [decks::corner $name]
+    set period [expr {36e-6 * [dict get $corner vdd] * $cap_scale([dict get $corner cap])}]
+    set stop [expr {[dict get $corner run_by] + $settle + ($count + 2) * $period}]
+    foreach load $loads {
+        lassign $load co cm
+        set case "${name}_co${co}_cm$cm"
+        set file [file join $folder kit $case.txt]
+        set options [dict create corner $corner cards kit co $co cm $cm bout high stop $stop \
+            vectors {v(xcore.dtop) v(dtap) v(run)} file $file]
+        lappend jobs [dict create name $case folder [file join $folder kit] cards kit file $file \
+            corner $corner co $co cm $cm deck [decks::core "grosc DCO at co $co cm $cm, b_out high, $name" $options]]
     }
 }
-lappend deck "xcore vdda 0 ibias en sense bout $pins stap stapb dtap dtapb grosc_core" \
-    "csensor sense 0 5.75p" \
-    ".control" "save time v(xcore.dtop) v(dtap) v(vdda)" "set wr_singlescale" "set wr_vecnames"
-set index 0
-foreach load $loads {
-    lassign $load co cm
-    if {$index > 0} {
-        lappend deck "alterparam co = $co" "alterparam cm = $cm" reset
-    }
-    lappend deck "tran 1u 3.2m 0 2u" "wrdata [file join $folder load_$index.txt] v(xcore.dtop) v(dtap) v(vdda)"
-    incr index
-}
-lappend deck ".endc" ".end"
-macro::run $folder r1 $deck
+set results [decks::run_kit_first $jobs [file join $folder standin]]
 
-# ---- rail distance of node 1 ----
-set index 0
-foreach load $loads {
-    lassign $load co cm
-    set table [measure::read_table [file join $folder load_$index.txt]]
-    set time  [measure::column $table time]
-    set node  [measure::column $table v(xcore.dtop)]
-    set vdd   [lindex [measure::column $table v(vdda)] end]
-    set clock [measure::crossings $time [measure::column $table v(dtap)] [expr {$vdd / 2}] rise]
-    if {[llength $clock] < 8} {
-        error "load $index: too few DCO periods"
-    }
-    set last [lrange $clock end-5 end]
+# --------------------------------------------------------------------------
+# Figures
+# --------------------------------------------------------------------------
 
-    # node 1 at the clock edge, and its extremes before each of its edges
+puts ""
+puts "Schematic, grosc_core, DCO with b_out held high through 10 kOhm, SCO at 5.75 pF, gear, reltol 1e-4."
+puts [format "Window: %d DCO periods from %.0f us after RUN. Worst over the window of node 1 at the start" \
+    $count [expr {$settle * 1e6}]]
+puts "of each rising edge (its lowest point) and at each rising clock edge, from VSS."
+puts ""
+puts [format "%-8s %5s %5s %4s %4s %11s %10s %15s %15s  %s" \
+    corner "vdd V" "T C" co cm "period us" "spread ns" "edge start mV" "at clock mV" cards]
+set failures 0
+foreach job $jobs {
+    set result {}
+    foreach candidate $results {
+        if {[dict get $candidate name] eq [dict get $job name]} {
+            set result $candidate
+        }
+    }
+    set corner [dict get $job corner]
+    set vdd [dict get $corner vdd]
+    set table [measure::read_table [dict get $result file]]
+    set time [measure::column $table time]
+    set node [measure::column $table v(xcore.dtop)]
+    set run [decks::run_time $table $corner]
+    set clock [review::edge_window [decks::edges $table v(dtap) $vdd] [expr {$run + $settle}] $count]
+
+    set periods [review::periods $clock]
+    set starts {}
+    foreach start [review::edge_starts $time $node [expr {$vdd / 2}] [lindex $clock 0]] {
+        if {[lindex $start 0] < [lindex $clock end]} {
+            lappend starts $start
+        }
+    }
+    set distances [review::rail_distances $starts 0.0]
     set at_clock {}
-    foreach edge $last {
+    foreach edge $clock {
         lappend at_clock [measure::value_at $time $node $edge]
     }
-    set lows {}
-    set highs {}
-    foreach start [lrange $last 0 end-1] end [lrange $last 1 end] {
-        set low 1e9
-        set high -1e9
-        foreach t $time v $node {
-            if {$t >= $start && $t <= $end} {
-                set low  [expr {min($low, $v)}]
-                set high [expr {max($high, $v)}]
-            }
-        }
-        lappend lows $low
-        lappend highs [expr {$vdd - $high}]
+    set worst [measure::largest_abs $distances]
+    if {abs($worst) > $limit} {
+        incr failures
     }
-    set period [expr {([lindex $last end] - [lindex $last 0]) / 5.0}]
-    puts [format "co %3d cm %3d  period %.4f us  node1 at clock %.2f mV  before rise %.2f mV  before fall %.2f mV" \
-        $co $cm [expr {$period * 1e6}] [expr {1e3 * [measure::largest_abs $at_clock]}] \
-        [expr {1e3 * [measure::largest_abs $lows]}] [expr {1e3 * [measure::largest_abs $highs]}]]
-    incr index
+    puts [format "%-8s %5.2f %5.0f %4d %4d %11.4f %10.1f %15.3f %15.3f  %s" \
+        [dict get $corner name] $vdd [dict get $corner temp] [dict get $job co] [dict get $job cm] \
+        [expr {[review::mean_period $clock] * 1e6}] [expr {[review::spread $periods] * 1e9}] \
+        [expr {$worst * 1e3}] [expr {[measure::largest_abs $at_clock] * 1e3}] [decks::label [dict get $result cards]]]
 }
+puts ""
+puts [format "rail distance within %.0f mV: %s" [expr {$limit * 1e3}] [expr {$failures ? "NO, $failures cases" : "yes"}]]
+exit [expr {$failures ? 1 : 0}]

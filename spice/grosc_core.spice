@@ -6,18 +6,18 @@
 
 .subckt grosc_core VDD VSS IBIAS EN SENSE BOUT
 + CO8 CO7 CO6 CO5 CO4 CO3 CO2 CO1 CO0 CM6 CM5 CM4 CM3 CM2 CM1 CM0
-+ STAP STAPB DTAP DTAPB
++ STAP STAPB DTAP DTAPB RUN
 
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-xbias VDD VSS IBIAS EN NBS PBS NBD PBD bias
+xbias VDD VSS IBIAS EN NBS PBS NBD PBD RUN RUNB bias
 
 * ---------------------------------------------------------------------------
 * Rings
 * ---------------------------------------------------------------------------
-xsco VDD VSS SENSE STAP STAPB NBS PBS EN ring
-xdco VDD VSS DTOP  DTAP DTAPB NBD PBD EN ring
+xsco VDD VSS SENSE STAP STAPB NBS PBS RUN RUNB ring
+xdco VDD VSS DTOP  DTAP DTAPB NBD PBD RUN RUNB ring
 
 * ---------------------------------------------------------------------------
 * DCO banks

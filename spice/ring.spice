@@ -2,7 +2,7 @@
 * ring.spice: five-stage current-starved ring, used for SCO and DCO
 * ==========================================================================
 
-.subckt ring VDD VSS N1 TAP TAPB NB PB EN
+.subckt ring VDD VSS N1 TAP TAPB NB PB RUN RUNB
 
 * ---------------------------------------------------------------------------
 * Stages
@@ -25,14 +25,23 @@ xc5 N5 VSS cap_cmim w=25.767e-6 l=25.767e-6 m=1
 * ---------------------------------------------------------------------------
 * Reset
 * ---------------------------------------------------------------------------
-* EN arrives at VDDL, so the gate sits 0.2 V above VDD while the ring runs.
-xmr N1 EN VDD VDD sg13_lv_pmos w=0.5e-6 l=1e-6 ng=1 m=1
-+ as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6            $ holds N1 high while EN is low, 0.5 fF on N1
+* Every node is held while RUN is low, so no stage floats while its starvers
+* are off. Only node 1 disagrees with its driver, and the PMOS holds it.
+xmr1 N1 RUN  VDD VDD sg13_lv_pmos w=0.5e-6  l=0.5e-6  ng=1 m=1
++ as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6            $ outruns the 1.2 uA of stage_load
+xmr2 N2 RUNB VSS VSS sg13_lv_nmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=0.05e-12 ad=0.05e-12 ps=0.98e-6 pd=0.98e-6            $ minimum: 0.3 fF on the node
+xmr3 N3 RUN  VDD VDD sg13_lv_pmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=0.05e-12 ad=0.05e-12 ps=0.98e-6 pd=0.98e-6
+xmr4 N4 RUNB VSS VSS sg13_lv_nmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=0.05e-12 ad=0.05e-12 ps=0.98e-6 pd=0.98e-6
+xmr5 N5 RUN  VDD VDD sg13_lv_pmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=0.05e-12 ad=0.05e-12 ps=0.98e-6 pd=0.98e-6
 
 * ---------------------------------------------------------------------------
 * Tap
 * ---------------------------------------------------------------------------
-xtap VDD VSS N4 TAP TAPB tapbuf
+xtap VDD VSS N4 TAP TAPB NB PB RUN RUNB tapbuf
 
 * ---------------------------------------------------------------------------
 * Estimated wire loads

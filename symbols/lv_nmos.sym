@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=nmos
-format="tcleval(@spiceprefix@name @pinlist sg13_lv_nmos w=@w l=@l ng=1 m=1 as=[ev \{ 0.34e-6 * @w \} ] ad=[ev \{ 0.34e-6 * @w \} ] ps=[ev \{ 0.68e-6 + 2 * @w \} ] pd=[ev \{ 0.68e-6 + 2 * @w \} ] )"
-template="name=M1 w=1e-6 l=1e-6 spiceprefix=X"
+format="tcleval(@spiceprefix@name @pinlist sg13_lv_nmos w=@w l=@l ng=@ng m=1 as=[ev \{ 0.34e-6 * @w \} ] ad=[ev \{ 0.34e-6 * @w \} ] ps=[ev \{ 0.68e-6 + 2 * @w \} ] pd=[ev \{ 0.68e-6 + 2 * @w \} ] )"
+template="name=M1 w=1e-6 l=1e-6 ng=1 spiceprefix=X"
 }
 V {}
 S {}

@@ -374,6 +374,93 @@ proc measure::conversion_ms {period} {
     return [expr {1024 * $period * 1e3}]
 }
 
+# Mean period of the edges that fall inside T0 to T1, from the first and the
+# last of them; fewer than MINIMUM periods inside is an error.
+proc measure::window_period {edges t0 t1 minimum} {
+    set edges [numbers $edges EDGES]
+    set t0 [number $t0 T0]
+    set t1 [number $t1 T1]
+    set minimum [count_argument $minimum MINIMUM 1]
+    if {$t1 <= $t0} {
+        error "window ends at $t1 s, before its start at $t0 s"
+    }
+    set inside {}
+    foreach edge $edges {
+        if {$edge >= $t0 && $edge <= $t1} {
+            lappend inside $edge
+        }
+    }
+    set periods [expr {[llength $inside] - 1}]
+    if {$periods < $minimum} {
+        error "$periods periods between $t0 and $t1 s, $minimum needed"
+    }
+    return [expr {([lindex $inside end] - [lindex $inside 0]) / $periods}]
+}
+
+# --------------------------------------------------------------------------
+# Phase detector timing
+# --------------------------------------------------------------------------
+
+# Counts the b_out changes that come more than LATE seconds after the latest
+# rising DCO edge, or before the first one. A flip-flop that is transparent
+# for part of the cycle shows here and nowhere else.
+proc measure::late_changes {time clk bout clk_level bout_level late} {
+    lassign [series $time $clk CLK] time clk
+    lassign [series $time $bout BOUT] time bout
+    set late [number $late LATE]
+    if {$late <= 0} {
+        error "LATE must be positive, not $late"
+    }
+    set rises [crossing_times $time $clk [number $clk_level CLK_LEVEL] rise]
+    if {![llength $rises]} {
+        error "CLK has no rising edge"
+    }
+    set bout_level [number $bout_level BOUT_LEVEL]
+    set changes [lsort -real [concat \
+        [crossing_times $time $bout $bout_level rise] \
+        [crossing_times $time $bout $bout_level fall]]]
+
+    set count 0
+    set next 0
+    set last ""
+    foreach change $changes {
+        while {$next < [llength $rises] && [lindex $rises $next] <= $change} {
+            set last [lindex $rises $next]
+            incr next
+        }
+        if {$last eq "" || $change - $last > $late} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# Largest distance of node 1 from its low rail at any b_out change from T0
+# to T1, where the Cm bottom plates switch.
+proc measure::rail_distance {time node bout bout_level t0 t1} {
+    lassign [series $time $node NODE] time node
+    lassign [series $time $bout BOUT] time bout
+    set bout_level [number $bout_level BOUT_LEVEL]
+    set t0 [number $t0 T0]
+    set t1 [number $t1 T1]
+    set changes {}
+    foreach change [concat \
+            [crossing_times $time $bout $bout_level rise] \
+            [crossing_times $time $bout $bout_level fall]] {
+        if {$change >= $t0 && $change <= $t1} {
+            lappend changes $change
+        }
+    }
+    if {![llength $changes]} {
+        error "b_out never changes between $t0 and $t1 s"
+    }
+    set worst 0.0
+    foreach change $changes {
+        set worst [expr {max($worst, abs([interpolate $time $node $change]))}]
+    }
+    return $worst
+}
+
 # --------------------------------------------------------------------------
 # Averages and power
 # --------------------------------------------------------------------------

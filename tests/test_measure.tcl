@@ -454,3 +454,114 @@ expect_error measure_print_inf {
 expect_error measure_print_text {
     measure::print duty_low abc
 } {*finite*}
+
+# --------------------------------------------------------------------------
+# Phase detector timing
+# --------------------------------------------------------------------------
+
+# CLK rises at 1, 3 and 5 us; b_out changes 50 ns after the first two edges
+# and then 400 ns after the third.
+proc pd_case {} {
+    set time {0 1.0e-6 1.001e-6 1.05e-6 1.051e-6 2.0e-6 2.001e-6 3.0e-6 3.001e-6 3.05e-6 3.051e-6
+              4.0e-6 4.001e-6 5.0e-6 5.001e-6 5.4e-6 5.401e-6 6.0e-6}
+    set clk  {0 0 1 1 1 1 0 0 1 1 1 1 0 0 1 1 1 1}
+    set bout {0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 1 1}
+    return [list $time $clk $bout]
+}
+
+check measure_late_changes_known {
+    lassign [pd_case] time clk bout
+    equal [measure::late_changes $time $clk $bout 0.5 0.5 100e-9] 1
+}
+
+check measure_late_changes_limit {
+    lassign [pd_case] time clk bout
+    equal [measure::late_changes $time $clk $bout 0.5 0.5 500e-9] 0
+    equal [measure::late_changes $time $clk $bout 0.5 0.5 10e-9] 3
+}
+
+check measure_late_changes_swapped_edge {
+    # Taken on the falling CLK edge, every change is late.
+    lassign [pd_case] time clk bout
+    set inverted {}
+    foreach value $clk {
+        lappend inverted [expr {1 - $value}]
+    }
+    equal [measure::late_changes $time $inverted $bout 0.5 0.5 100e-9] 3
+}
+
+check measure_late_changes_before_clock {
+    equal [measure::late_changes {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6} {0 0 0 0 1 1} {0 0 1 1 1 1} 0.5 0.5 100e-9] 1
+}
+
+expect_error measure_late_changes_no_clock {
+    measure::late_changes {0 1e-6 2e-6} {0 0 0} {0 1 1} 0.5 0.5 100e-9
+} "*no rising edge*"
+
+expect_error measure_late_changes_garbled {
+    measure::late_changes {0 1e-6 2e-6} {0 x 1} {0 1 1} 0.5 0.5 100e-9
+}
+
+expect_error measure_late_changes_unequal {
+    measure::late_changes {0 1e-6 2e-6} {0 1 1} {0 1} 0.5 0.5 100e-9
+}
+
+check measure_rail_distance_known {
+    # Node 1 is 1 mV and then -3 mV off the rail at the two changes.
+    set time {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6}
+    set node {0.001 0.001 0.001 -0.003 -0.003 0.5}
+    set bout {0 0 1 1 0 0}
+    near [measure::rail_distance $time $node $bout 0.5 0 3e-6] 0.003 1e-9
+}
+
+check measure_rail_distance_window {
+    # The change at 2 us lies outside a window that ends at 1.5 us.
+    set time {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6}
+    set node {0.001 0.001 0.001 -0.003 -0.003 0.5}
+    set bout {0 0 1 1 0 0}
+    near [measure::rail_distance $time $node $bout 0.5 0 1.5e-6] 0.001 1e-9
+}
+
+check measure_rail_distance_order {
+    # The worst is found whichever change carries it.
+    set time {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6}
+    set bout {0 0 1 1 0 0}
+    near [measure::rail_distance $time {0.004 0.004 0.004 0.001 0.001 0.5} $bout 0.5 0 3e-6] 0.004 1e-9
+    near [measure::rail_distance $time {0.001 0.001 0.001 0.004 0.004 0.5} $bout 0.5 0 3e-6] 0.004 1e-9
+}
+
+expect_error measure_rail_distance_no_change {
+    measure::rail_distance {0 1e-6 2e-6} {0 0 0} {0 0 0} 0.5 0 2e-6
+} "*never changes*"
+
+expect_error measure_rail_distance_garbled {
+    measure::rail_distance {0 1e-6 2e-6} {0 nan 0} {0 1 1} 0.5 0 2e-6
+}
+
+# --------------------------------------------------------------------------
+# Window period
+# --------------------------------------------------------------------------
+
+check measure_window_period_known {
+    # 20 us edges, then 25 us edges from 100 us
+    set edges {0 20e-6 40e-6 60e-6 80e-6 100e-6 125e-6 150e-6 175e-6 200e-6}
+    near [measure::window_period $edges 0 100e-6 3] 20e-6 1e-12
+    near [measure::window_period $edges 100e-6 200e-6 3] 25e-6 1e-12
+}
+
+check measure_window_period_edges_inside {
+    # Edges just outside the window are left out.
+    near [measure::window_period {0 10e-6 30e-6 50e-6 70e-6 80e-6} 5e-6 75e-6 2] 20e-6 1e-12
+}
+
+expect_error measure_window_period_short {
+    measure::window_period {0 20e-6 40e-6} 0 100e-6 3
+} "*2 periods*"
+
+expect_error measure_window_period_reversed {
+    measure::window_period {0 20e-6 40e-6} 100e-6 0 1
+} "*before its start*"
+
+expect_error measure_window_period_garbled {
+    measure::window_period {0 x 40e-6} 0 100e-6 1
+}

@@ -5,47 +5,91 @@ tapbuf testbench
 
 * ---- corner ----
 .lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .param vdd  = 1.0
 .param vddl = 1.2
 .temp 27
 
 .include build/netlist/tapbuf.spice
-.include build/netlist/dff.spice
-.include build/netlist/lshift.spice
+.include build/netlist/bias.spice
 
 * Gear with a tight tolerance keeps the fast output edges resolved.
 .options method=gear reltol=1e-4
 
 * --------------------------------------------------------------------------
-* Supplies and ring-node stand-in
+* Timing
 * --------------------------------------------------------------------------
 
-* A ring node swings rail to rail in about 3.5 us (300 nA into 1.1 pF).
-vsupply vdd   0    {vdd}
-vload   vload 0    {vdd}
-vlevel  vddl  0    {vddl}
-vsrc    src   0    pulse(0 {vdd} 1u 3.5u 3.5u 5.5u 18u)
-rsrc    src   in   10e3
-
-xdut vdd 0 in out outb tapbuf
+* The bias raises RUN 0.28 to 0.46 ms after EN across the corners, and the
+* input starts 0.15 ms after the latest of these. A ring node swings rail
+* to rail in about 3.5 us (300 nA into 1.1 pF), and a ring period is
+* about 22 us.
+.param tin  = 600u
+.param tr   = 3.5u
+.param per  = 22u
+.csparam tin = {tin}
+.csparam per = {per}
 
 * --------------------------------------------------------------------------
-* Next stages, on their own supplies
+* Supplies and bias
 * --------------------------------------------------------------------------
 
-* flip-flop clock and a level shifter on OUT, the level shifter on OUTB
-xff  vload 0 dload out rnload qload qnload dff
-rdl  dload  0     10e3
-rrl  rnload vload 10e3
-xls  vddl  0 out outb yload lshift
-xcy  yload  0     cparasitic c=10e-15
-xcw1 out    0     cparasitic c=5e-15
-xcw2 outb   0     cparasitic c=5e-15
+* The buffer, the bias and the loads each run from their own source, so
+* that the current below is the buffer's alone.
+vsupply vdd   0 {vdd}
+vbias   vbias 0 {vdd}
+vload   vload 0 {vdd}
+
+vref  vref  0     1.2
+iref  vref  ibias 300n                                     $ the tag's reference
+rref  ibias 0     1g
+ven   en_src 0 pwl(0 0 10u 0 10.005u {vddl})
+ren   en_src en 10k
+xbias vbias 0 ibias en nb pb nbd pbd run runb bias
+
+* the starver gates of one ring on its lines, and the other ring's lines
+xcnb  nb   0     cap_cmim w=123.8e-6 l=123.8e-6 m=1        $ about 23 pF
+xcpb  pb   vbias cap_cmim w=70.7e-6  l=70.7e-6  m=1        $ about 7.5 pF
+xcnd  nbd  0     cap_cmim w=123.8e-6 l=123.8e-6 m=1
+xcpd  pbd  vbias cap_cmim w=70.7e-6  l=70.7e-6  m=1
+
+* --------------------------------------------------------------------------
+* Ring-node stand-in and the buffer
+* --------------------------------------------------------------------------
+
+* Node 4 is held low by the ring's reset until RUN, so the input stays low
+* until tin.
+vsrc src 0  pulse(0 {vdd} {tin} {tr} {tr} {per/2 - tr} {per})
+rsrc src in 10e3
+
+xdut vdd 0 in out outb nb pb run runb tapbuf
+
+* --------------------------------------------------------------------------
+* Loads
+* --------------------------------------------------------------------------
+
+* OUT drives the flip-flop's clock inverter and one level-shifter pull-down,
+* OUTB the other pull-down, each with 10 fF of route. The devices are those
+* of the present dff and lshift inputs.
+xckp ckn out  vload vload sg13_lv_pmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07
+xckn ckn out  0     0     sg13_lv_nmos w=0.15e-6 l=0.13e-6 ng=1 m=1
++ as=5.1e-14 ad=5.1e-14 ps=9.8e-07 pd=9.8e-07
+xla  yb  out  0     0     sg13_lv_nmos w=0.3e-6  l=0.13e-6 ng=1 m=1
++ as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
+xlan yp  outb 0     0     sg13_lv_nmos w=0.3e-6  l=0.13e-6 ng=1 m=1
++ as=1.02e-13 ad=1.02e-13 ps=1.28e-06 pd=1.28e-06
+rlyb vload yb   1e6
+rlyp vload yp   1e6
+xcck ckn  0 cparasitic c=2e-15
+xcwo out  0 cparasitic c=10e-15
+xcwb outb 0 cparasitic c=10e-15
 
 .control
 option noinit
-tran 2n 95u
+save time v(in) v(out) v(outb) v(run) i(vsupply) i(vsrc)
+tran 2n 715u 0 200n
 
 let supply = @vsupply[dc]
 let mid    = supply/2
@@ -55,11 +99,15 @@ set mid  = "$&mid"
 set low  = "$&low"
 set high = "$&high"
 
+* ---- RUN before the input ----
+let trun = 1
+meas tran trun when v(run)=$mid rise=1
+
 * ---- supply current over four periods, input charge on one ramp ----
 let idd_avg = 1
 let qin     = 1
-meas tran idd_avg avg i(vsupply) from=19u to=91u
-meas tran qin integ i(vsrc) from=37u to=46u
+meas tran idd_avg avg i(vsupply) from=622u to=710u
+meas tran qin integ i(vsrc) from=644u to=652u
 
 * ---- delay from the input mid crossing, third edges ----
 let out_rise_dly  = 1
@@ -86,7 +134,7 @@ meas tran outb_fall trig v(outb) val=$high fall=3 targ v(outb) val=$low  fall=3
 let misses = 0
 let k = 0
 while k lt 10
-  let ts = 7.25u + k*9u
+  let ts = tin + 7.25u + k*per/2
   set ts = "$&ts"
   let os  = mid
   let obs = mid
@@ -105,10 +153,18 @@ while k lt 10
 end
 
 * ---- report ----
-let edges_ok    = (out_rise lt 100n) * (out_fall lt 100n) * (outb_rise lt 100n) * (outb_fall lt 100n)
-let delays_ok   = (out_rise_dly lt 1e-3) * (out_fall_dly lt 1e-3) * (outb_rise_dly lt 1e-3) * (outb_fall_dly lt 1e-3)
-let current_ok  = (idd_avg lt 1) * (qin lt 1)
-let tapbuf_pass = edges_ok * delays_ok * current_ok * (misses eq 0)
+* Each delay must lie between 0 and 1 us: a negative figure means the
+* buffer switches before the node reaches mid-rail, and a figure outside
+* the window means a measure took an edge of another cycle. A failed
+* measure keeps its preset of 1 s and fails as well.
+let run_ok      = (trun gt 0) * (trun lt tin - 100u)
+let edges_ok    = (out_rise gt 0) * (out_rise lt 100n) * (out_fall gt 0) * (out_fall lt 100n)
+let edges_ok    = edges_ok * (outb_rise gt 0) * (outb_rise lt 100n) * (outb_fall gt 0) * (outb_fall lt 100n)
+let delays_ok   = (out_rise_dly gt 0) * (out_rise_dly lt 1u) * (out_fall_dly gt 0) * (out_fall_dly lt 1u)
+let delays_ok   = delays_ok * (outb_rise_dly gt 0) * (outb_rise_dly lt 1u) * (outb_fall_dly gt 0) * (outb_fall_dly lt 1u)
+let current_ok  = (idd_avg lt 0) * (idd_avg gt -30n) * (qin lt 0)
+let tapbuf_pass = run_ok * edges_ok * delays_ok * current_ok * (misses eq 0)
+let trun_us          = trun*1e6
 let idd_avg_na       = -idd_avg*1e9
 let cin_ff           = -qin/supply*1e15
 let out_rise_dly_ns  = out_rise_dly*1e9
@@ -120,6 +176,7 @@ let out_fall_ns      = out_fall*1e9
 let outb_rise_ns     = outb_rise*1e9
 let outb_fall_ns     = outb_fall*1e9
 echo
+echo "trun_us          = $&trun_us"
 echo "idd_avg_na       = $&idd_avg_na"
 echo "cin_ff           = $&cin_ff"
 echo "out_rise_dly_ns  = $&out_rise_dly_ns"
@@ -131,6 +188,10 @@ echo "out_fall_ns      = $&out_fall_ns"
 echo "outb_rise_ns     = $&outb_rise_ns"
 echo "outb_fall_ns     = $&outb_fall_ns"
 echo "misses           = $&misses"
+echo "run_ok           = $&run_ok"
+echo "edges_ok         = $&edges_ok"
+echo "delays_ok        = $&delays_ok"
+echo "current_ok       = $&current_ok"
 echo "tapbuf_pass      = $&tapbuf_pass"
 .endc
 .end

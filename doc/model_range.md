@@ -1,29 +1,21 @@
-# Devices outside the model's range, and the timer capacitor
+# Devices outside the model's range
 
-## Failure
-The kit's sg13_lv model cards state a valid range of L from 0.13 to 10 um and
-W from 0.15 to 10 um for one finger. The first cut uses longer devices:
+## 1. Failure
 
-| Cell | Devices | W / L |
-|---|---|---|
-| stage, stage_load, bias | NMOS starvers and diodes | 3.8 um / 100 um, 1.27 um / 100 um |
-| stage, stage_load, bias | PMOS starvers and diode | 6 um / 20 um, 2 um / 20 um |
-| bias | timer sink, PB boost sink | 0.15 um / 100 um, 3.8 um / 100 um |
-| bias | timer MOS capacitor (replaced, see below) | 40 um / 40 um |
+The kit's sg13_lv cards are fitted for L from 0.13 to 10 um and W from 0.15 to 10 um a finger. The first cut used longer starvers, mirror diodes and timer sink (NMOS 3.8/100 um, PMOS 6/20 um, timer sink 0.15/100 um). The cards evaluate them without a message, so their current, gm and mismatch were extrapolated. The first cut's 40 um MOS timer capacitor also leaked about 206 nA at 1 V.
 
-The model evaluates them without a message, so their currents, capacitances
-and mismatch are extrapolated. The timer capacitor also leaks about 206 nA at
-1 V (an operating point of the cell at tt, 27 C), which is far more than the
-12 nA that is meant to discharge it, and XMP4 holds it at VDD while EN is low,
-so it draws about 0.2 uA in standby.
+## 2. Comparison with a stack of in-range units
 
-## Fix
-The timer capacitor is now a 25 pF cap_cmim. A bias-only run at tt, 1.0 V,
-27 C (schematic, by hand) then releases the bypass 2.0 ms after enable, the
-NB line settles at the diode's 0.369 V and the cell draws 91 nA from VDDA.
+benches/review/long_devices.sp biases each long device as a diode at 300 nA and drives a stack of in-range units (ten 3.8/10 um NMOS, two 6/10 um PMOS) from the same gate at the same drain voltage (0.5 V from the rail). It prints the ratio of the stack's current and gm to the long device's. The table below lists the schematic figures on the kit's cards, at tt (1.0 V, 27 C) from the deck as committed and at ss (0.9 V, 0 C) and ff (1.1 V, 70 C) from copies of it with only the corner block changed.
 
-The long transistors are not changed yet. Each long device is to become a series stack of unit devices
-within the range (for example ten 3.8 um / 10 um NMOS for one starver, which
-keeps the 380 um2 gate area and its sigma(Vt)), and the timer capacitor a
-cap_cmim. The sizes of section 3 of the architecture still hold; only the
-drawing of each device changes.
+| Corner | NMOS current | NMOS gm | PMOS current | PMOS gm |
+|---|---|---|---|---|
+| tt | 0.714 | 0.832 | 1.012 | 1.016 |
+| ss | 0.601 | 0.751 | 1.011 | 1.015 |
+| ff | 0.818 | 0.901 | 1.013 | 1.016 |
+
+Neither device agrees within the 1 % that a long device must meet to be kept, so both are simulated and drawn as stacks. The sigma(Vt) comparison was not simulated. The kit's mismatch cards give each unit Avt / sqrt(W L), so a stack of ten 38 um2 units has 0.63 mV a unit and about 0.2 mV for the stack, the same as the single 380 um2 device, if the units weigh alike.
+
+## 3. Fix
+
+Every starver, mirror diode and the timer sink is now a series stack of units at L = 10 um. The four starvers of stage_load are one stack of four-finger devices whose fingers share each stack node. The timer capacitor is a 4 pF cap_cmim. The stacks make the whole core about 2.5 times as many devices, which raises the CPU of every whole-macro run (see the loop bench's cpu_cycle figure).
