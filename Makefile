@@ -33,8 +33,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 
 .PHONY: reading test sim signoff cells-benches clean review-r1
 
+# The kit's cards stop the whole macro (README section 4), so the reading
+# runs on the stand-in cards and says so in every figure it prints.
 reading: netlist
-	tclsh benches/reading.tcl 50
+	tclsh tcl/standin.tcl run reading tt -deck benches/reading.sp -post "tclsh benches/reading_post.tcl" \
+	    -sample "" -at "" -command "" -cell ""
 
 test: netlist
 	tclsh tests/run.tcl
@@ -54,7 +57,7 @@ clean:
 # Review benches, too long for CI; their results are recorded in doc/.
 # Each runs two ngspice at a time and falls back to the stand-in cards in
 # STANDIN_CARDS for a run that stops on the kit's cards.
-.PHONY: review-r3 review-bias standin-bound
+.PHONY: review-r3 review-bias standin-bound review-tran
 
 review-r1: netlist
 	tclsh benches/r1_ring.tcl tt ss ff ss_high ff_low
@@ -67,6 +70,10 @@ review-bias: netlist
 
 standin-bound: netlist
 	tclsh benches/standin_bound.tcl
+
+# Integration settings by the duty error they cause, on the stand-in cards
+review-tran: netlist standin-cards
+	tclsh benches/review/tran_settings.tcl
 
 # --------------------------------------------------------------------------
 # Stand-in cards

@@ -7,13 +7,14 @@ source [file join [file dirname [file normalize [info script]]] ring_decks.tcl]
 set temps  [expr {[llength $argv] ? $argv : {0 27 70}}]
 set folder [file join $decks::root build review bias]
 decks::take_snapshot [file join $folder netlist]
-set settle 400e-6
+set settle 1.0e-3
 set count  4
 set period 24e-6
 
 # An operating point of a ring oscillator means nothing, so every figure is
-# a mean over whole ring cycles of a transient, from 400 us after RUN, when
-# the lines have settled for four of their time constants.
+# a mean over whole ring cycles of a transient. The lines' start-up
+# transient decays with a time constant of about 230 us, so the window
+# opens 1.0 ms after RUN, when about 1 % of it is left.
 set vectors {v(ibias) v(xcore.xbias.pdiode) v(xcore.nbs) v(xcore.nbd) v(xcore.pbs) v(xcore.pbd)
     v(stap) v(dtap) v(run) i(vsco) i(vdco)}
 set jobs {}

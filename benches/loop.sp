@@ -8,8 +8,9 @@ grosc loop at mid codes, 5.0 and 6.5 pF
 * --------------------------------------------------------------------------
 * Run settings
 * --------------------------------------------------------------------------
-* RUN comes about 0.3 ms after enable. Lock and 256 measured cycles then need
-* about 6 ms at the 20 us period of 5.0 pF and 7.5 ms at 6.5 pF.
+* RUN comes about 0.22 ms after enable and the lines settle over the next
+* 0.3 ms. The 272 cycles up to the window's end take about 5.3 ms at 5.0 pF
+* and 5.6 ms at 6.5 pF.
 .param vdd       = 1.0
 .param vddl      = 1.2
 .param rh        = 50
@@ -24,13 +25,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-tran 1u 7.0m 0 2u
+tran 1u 5.8m 0 2u
 wrdata loop_low.txt v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
 rusage all
 
 alterparam csens = 6.5e-12
 reset
-tran 1u 8.5m 0 2u
+tran 1u 6.3m 0 2u
 wrdata loop_high.txt v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
 rusage all
 .endc

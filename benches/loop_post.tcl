@@ -6,19 +6,21 @@ source [file join [file dirname [file normalize [info script]]] macro.tcl]
 
 set lock_window    16
 set measure_cycles 256
+set settle_cycles  16
 set late_limit     100e-9
 
 proc run_figures {file cpu} {
-    global lock_window measure_cycles late_limit
+    global lock_window measure_cycles late_limit settle_cycles
     set run    [macro::cycles $file]
     set table  [dict get $run table]
     set time   [dict get $run time]
     set cycles [dict get $run cycles]
     set bits   [measure::bits $cycles]
 
-    # window from the detected lock
+    # Window from the detected lock, but not before the bias lines have
+    # settled, about 0.3 ms after RUN.
     set lock  [measure::lock_cycle $bits $lock_window]
-    set first [expr {$lock - 1}]
+    set first [expr {max($lock - 1, $settle_cycles)}]
     if {[llength $cycles] < $first + $measure_cycles} {
         error "$file locks at cycle $lock and holds [llength $cycles] DCO cycles, [expr {$first + $measure_cycles}] needed"
     }
@@ -30,10 +32,9 @@ proc run_figures {file cpu} {
     set power [expr {[measure::supply_power $time [measure::column $table v(vdda)] [measure::column $table i(vdda)] $start $end]
                    + [measure::supply_power $time [measure::column $table v(vddl)] [measure::column $table i(vddl)] $start $end]}]
 
-    # flip-flop timing and node 1 at the Cm changes, VDDA domain. The first
-    # cycles start from the reset state, so node 1 is judged from the fourth.
+    # flip-flop timing over the whole run, node 1 at the Cm changes in the window
     set vdda  [lindex [measure::column $table v(vdda)] end]
-    set settled [lindex $cycles [expr {max($first, 3)}] 0]
+    set settled $start
     set late  [measure::late_changes $time [measure::column $table v(xdut.dtap)] [measure::column $table v(xdut.b_out)] \
                    [expr {$vdda / 2}] [expr {$vdda / 2}] $late_limit]
     set rail  [measure::rail_distance $time [measure::column $table v(xdut.xcore.dtop)] [measure::column $table v(xdut.b_out)] \

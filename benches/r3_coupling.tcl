@@ -13,13 +13,20 @@ set load   5.75e-12
 set extras {0 2e-15 5e-15 10e-15 20e-15 40e-15}
 set slope_step 40e-15
 
-# Windows open 50 us (a) and 100 us (b) after RUN. Part a spans one beat
-# of the SCO against the DCO with b_out low, about 17 SCO periods, so that
-# every phase of the DCO's kicks is met. Ring periods are about 24 us.
-set start_a  50e-6
+# Part a compares the SCO in steady state. A DCO that starts at RUN pulls
+# the shared diode while its lines settle, which moves the SCO's period by
+# some 200 ns at first and decays with a time constant of about 230 us, so
+# the window opens 1.2 ms after RUN. It spans one beat of the SCO against
+# the DCO with b_out low, about 17 SCO periods, so that every phase of the
+# DCO's kicks is met. Part b starts both rings together, so their common
+# settling cancels in the beat; its window of 36 periods opens 100 us after
+# RUN, and one 2 fF pair runs 130 periods to reach the phases where the
+# shorter runs show the beat slowed most. Ring periods are 20 to 24 us.
+set start_a  1.2e-3
 set count_a  17
 set start_b  100e-6
-set count_b  12
+set count_b  36
+set count_long 130
 set period   24e-6
 set limit_a  2e-9
 
@@ -28,32 +35,114 @@ set limit_a  2e-9
 set floor_b 0.2e-9
 set share_b 0.10
 
-proc find_result {results name} {
-    foreach result $results {
-        if {[dict get $result name] eq $name} {
-            return $result
+# Every case runs on both card sets: a comparison holds only within one,
+# because the stand-in periods differ from the kit's by a tenth or more.
+set card_sets {kit standin}
+decks::prepare_standin [file join $folder standin]
+
+proc core_job {cards name options} {
+    global folder corner
+    set file [file join $folder $cards $name.txt]
+    set options [dict merge [dict create corner $corner cards $cards co 256 cm 64 split 1 file $file] $options]
+    return [dict create name ${cards}_$name folder [file join $folder $cards] cards $cards file $file \
+        deck [decks::core "grosc core, R3 part a, $name, [decks::label $cards]" $options]]
+}
+
+proc pair_job {cards name options} {
+    global folder corner
+    set file [file join $folder $cards $name.txt]
+    set options [dict merge [dict create corner $corner cards $cards vectors {v(tapa) v(tapb) v(run)} file $file] $options]
+    return [dict create name ${cards}_$name folder [file join $folder $cards] cards $cards file $file \
+        deck [decks::pair "bias and two rings, R3 part b, $name, [decks::label $cards]" $options]]
+}
+
+# Runs JOBS and returns a dict of name to result, printing each run.
+proc run_all {jobs} {
+    set found [dict create]
+    foreach job $jobs result [decks::run_jobs $jobs] {
+        decks::report $result
+        dict set found [dict get $job name] [dict merge $result [dict create file [dict get $job file]]]
+    }
+    return $found
+}
+
+proc ran {results names} {
+    foreach name $names {
+        if {[dict get $results $name status] ne "ok"} {
+            return 0
         }
     }
-    error "no result for $name"
+    return 1
 }
 
-proc core_job {name options} {
-    global folder corner
-    set file [file join $folder kit $name.txt]
-    set options [dict merge [dict create corner $corner cards kit co 256 cm 64 split 1 file $file] $options]
-    return [dict create name $name folder [file join $folder kit] cards kit file $file \
-        deck [decks::core "grosc core, R3 part a, $name" $options]]
-}
-
-proc pair_job {name options} {
-    global folder corner
-    set file [file join $folder kit $name.txt]
-    set options [dict merge [dict create corner $corner cards kit vectors {v(tapa) v(tapb) v(run)} file $file] $options]
-    return [dict create name $name folder [file join $folder kit] cards kit file $file \
-        deck [decks::pair "bias and two rings, R3 part b, $name" $options]]
+proc edges_after_run {results name vector offset} {
+    global corner vdd
+    set table [measure::read_table [dict get $results $name file]]
+    set run [decks::run_time $table $corner]
+    return [list [decks::edges $table $vector $vdd] [expr {$run + $offset}]]
 }
 
 set failures 0
+set results [dict create]
+
+# --------------------------------------------------------------------------
+# Runs
+# --------------------------------------------------------------------------
+
+# Held b_out and part b first; the toggle period is the sum of the held
+# DCO periods, of the kit's runs where they ran.
+set first {}
+set stop_a [expr {[dict get $corner run_by] + $start_a + ($count_a + 2) * $period}]
+set common_a [dict create sco $load stop $stop_a vectors {v(stap) v(dtap) v(run)}]
+set stop_b [expr {[dict get $corner run_by] + $start_b + ($count_b + 2) * $period}]
+set stop_long [expr {[dict get $corner run_by] + $start_b + ($count_long + 2) * $period}]
+foreach cards $card_sets {
+    if {"a" in $parts} {
+        lappend first [core_job $cards a_low  [dict merge $common_a {bout low}]] \
+            [core_job $cards a_high [dict merge $common_a {bout high}]]
+    }
+    if {"b" in $parts} {
+        foreach ring {a b} other {b a} {
+            foreach extra [list 0 $slope_step] {
+                set name [format "b_alone_%s_%.0ff" $ring [expr {$extra * 1e15}]]
+                lappend first [pair_job $cards $name [dict create stop $stop_b \
+                    c$ring [expr {$load + $extra}] c$other $load hold_$other 1]]
+            }
+        }
+        foreach extra $extras {
+            lappend first [pair_job $cards [format "b_pair_%.0ff" [expr {$extra * 1e15}]] \
+                [dict create stop $stop_b ca $load cb [expr {$load + $extra}]]]
+        }
+        lappend first [pair_job $cards b_pair_2f_long [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}]]]
+    }
+}
+set results [run_all $first]
+
+if {"a" in $parts} {
+    set toggle {}
+    foreach cards $card_sets {
+        if {$toggle eq "" && [ran $results [list ${cards}_a_low ${cards}_a_high]]} {
+            set sum 0.0
+            foreach name [list ${cards}_a_low ${cards}_a_high] {
+                lassign [edges_after_run $results $name v(dtap) $start_a] edges t0
+                set sum [expr {$sum + [review::mean_period [review::edge_window $edges $t0 8]]}]
+            }
+            set toggle $sum
+            set toggle_from $cards
+        }
+    }
+    if {$toggle eq ""} {
+        error "no card set ran both held-b_out cases, so the toggle period is unknown"
+    }
+    set second {}
+    foreach cards $card_sets {
+        lappend second [core_job $cards a_stopped [dict merge $common_a {dco stop}]] \
+            [core_job $cards a_toggled [dict merge $common_a [list bout $toggle bout_start [dict get $corner run_by]]]]
+    }
+    set results [dict merge $results [run_all $second]]
+}
+
+puts ""
 puts "Schematic at tt, 1.0 V, 27 C, gear, reltol 1e-4."
 
 # --------------------------------------------------------------------------
@@ -61,66 +150,51 @@ puts "Schematic at tt, 1.0 V, 27 C, gear, reltol 1e-4."
 # --------------------------------------------------------------------------
 
 if {"a" in $parts} {
-    set stop [expr {[dict get $corner run_by] + $start_a + ($count_a + 2) * $period}]
-    set vectors {v(stap) v(dtap) v(run)}
-    set common [dict create sco $load stop $stop vectors $vectors]
-
-    # held b_out first, for the toggle period
-    set held [decks::run_kit_first [list \
-        [core_job a_low  [dict merge $common {bout low}]] \
-        [core_job a_high [dict merge $common {bout high}]]] [file join $folder standin]]
-    set dco_period {}
-    foreach name {a_low a_high} {
-        set table [measure::read_table [dict get [find_result $held $name] file]]
-        set run [decks::run_time $table $corner]
-        lappend dco_period [review::mean_period [review::edge_window \
-            [decks::edges $table v(dtap) $vdd] [expr {$run + $start_a}] 8]]
-    }
-    set toggle [tcl::mathop::+ {*}$dco_period]
-    puts [format "b_out toggles from a source through 10 kOhm every %.3f us, the mean of the held DCO periods" \
-        [expr {$toggle / 2 * 1e6}]]
-
-    set more [decks::run_kit_first [list \
-        [core_job a_stopped [dict merge $common {dco stop}]] \
-        [core_job a_toggled [dict merge $common [list bout $toggle]]]] [file join $folder standin]]
-    set results [concat $held $more]
-
-    # SCO periods cycle by cycle from the same edge after RUN
-    array unset sco
-    foreach name {a_stopped a_low a_toggled a_high} {
-        set result [find_result $results $name]
-        set table [measure::read_table [dict get $result file]]
-        set run [decks::run_time $table $corner]
-        set sco($name) [review::edge_window [decks::edges $table v(stap) $vdd] [expr {$run + $start_a}] $count_a]
-        set label($name) [decks::label [dict get $result cards]]
-        if {$name eq "a_stopped"} {
-            set dco($name) "stopped"
-        } else {
-            set dco($name) [format "%.4f" [expr {1e6 * [review::mean_period [review::edge_window \
-                [decks::edges $table v(dtap) $vdd] [expr {$run + $start_a}] 8]]}]]
-        }
-    }
     puts ""
-    puts [format "Part a: SCO at %.2f pF, codes 256 and 64, %d SCO periods from %.0f us after RUN." \
+    puts [format "Part a: grosc_core, SCO at %.2f pF, codes 256 and 64, %d SCO periods from %.0f us after RUN." \
         [expr {$load * 1e12}] $count_a [expr {$start_a * 1e6}]]
-    puts [format "%-10s %14s %14s %16s %18s  %s" DCO "DCO period us" "SCO period us" "against stopped" "worst cycle, ns" cards]
-    set means {}
-    foreach name {a_stopped a_low a_toggled a_high} {
-        set mean [review::mean_period $sco($name)]
-        lappend means $mean
-        set cycle_differences {}
-        foreach this [review::periods $sco($name)] reference [review::periods $sco(a_stopped)] {
-            lappend cycle_differences [expr {$this - $reference}]
+    puts [format "b_out toggles from a source through 10 kOhm every %.3f us, the mean of the held DCO periods (%s)," \
+        [expr {$toggle / 2 * 1e6}] [decks::label $toggle_from]]
+    puts [format "from %.0f us on, after RUN; it is not locked to the DCO's edges." [expr {[dict get $corner run_by] * 1e6}]]
+    set cases {a_stopped a_low a_toggled a_high}
+    foreach cards $card_sets {
+        puts ""
+        set names [lmap case $cases {string cat ${cards}_ $case}]
+        if {![ran $results $names]} {
+            puts "[decks::label $cards]: not all four cases ran, no comparison."
+            continue
         }
-        puts [format "%-10s %14s %14.5f %13.2f ns %18.2f  %s" [string range $name 2 end] $dco($name) [expr {$mean * 1e6}] \
-            [expr {($mean - [review::mean_period $sco(a_stopped)]) * 1e9}] \
-            [expr {[measure::largest_abs $cycle_differences] * 1e9}] $label($name)]
-    }
-    set largest [review::spread $means]
-    puts [format "largest difference of the four SCO periods: %.2f ns (limit %.0f ns): %s" \
-        [expr {$largest * 1e9}] [expr {$limit_a * 1e9}] [expr {$largest <= $limit_a ? "within" : "OUTSIDE"}]]
-    if {$largest > $limit_a} {
-        incr failures
+        puts "[decks::label $cards]:"
+        puts [format "%-10s %14s %14s %16s %18s" DCO "DCO period us" "SCO period us" "against stopped" "worst cycle, ns"]
+        foreach name $names {
+            lassign [edges_after_run $results $name v(stap) $start_a] edges t0
+            set sco($name) [review::edge_window $edges $t0 $count_a]
+        }
+        set means {}
+        set reference ${cards}_a_stopped
+        foreach case $cases name $names {
+            if {$case eq "a_stopped"} {
+                set dco stopped
+            } else {
+                lassign [edges_after_run $results $name v(dtap) $start_a] edges t0
+                set dco [format %.4f [expr {1e6 * [review::mean_period [review::edge_window $edges $t0 8]]}]]
+            }
+            set mean [review::mean_period $sco($name)]
+            lappend means $mean
+            set cycle_differences {}
+            foreach this [review::periods $sco($name)] other [review::periods $sco($reference)] {
+                lappend cycle_differences [expr {$this - $other}]
+            }
+            puts [format "%-10s %14s %14.5f %13.2f ns %18.2f" [string range $case 2 end] $dco [expr {$mean * 1e6}] \
+                [expr {($mean - [review::mean_period $sco($reference)]) * 1e9}] \
+                [expr {[measure::largest_abs $cycle_differences] * 1e9}]]
+        }
+        set largest [review::spread $means]
+        puts [format "largest difference of the four SCO periods: %.2f ns (limit %.0f ns): %s" \
+            [expr {$largest * 1e9}] [expr {$limit_a * 1e9}] [expr {$largest <= $limit_a ? "within" : "OUTSIDE"}]]
+        if {$largest > $limit_a} {
+            incr failures
+        }
     }
 }
 
@@ -129,68 +203,82 @@ if {"a" in $parts} {
 # --------------------------------------------------------------------------
 
 if {"b" in $parts} {
-    set stop [expr {[dict get $corner run_by] + $start_b + ($count_b + 2) * $period}]
-    set common [dict create stop $stop]
-    set jobs {}
-
-    # each ring's own slope, the other held in reset
-    foreach ring {a b} other {b a} {
-        foreach extra [list 0 $slope_step] {
-            set name [format "b_alone_%s_%.0ff" $ring [expr {$extra * 1e15}]]
-            lappend jobs [pair_job $name [dict merge $common [dict create \
-                c$ring [expr {$load + $extra}] c$other $load hold_$other 1]]]
-        }
-    }
-    foreach extra $extras {
-        lappend jobs [pair_job [format "b_pair_%.0ff" [expr {$extra * 1e15}]] \
-            [dict merge $common [dict create ca $load cb [expr {$load + $extra}]]]]
-    }
-    set results [decks::run_kit_first $jobs [file join $folder standin]]
-
-    proc pair_edges {results name ring} {
-        global corner vdd start_b count_b
-        set result [find_result $results $name]
-        set table [measure::read_table [dict get $result file]]
-        set run [decks::run_time $table $corner]
-        return [list [decks::edges $table v(tap$ring) $vdd] [expr {$run + $start_b}] [decks::label [dict get $result cards]]]
-    }
-    foreach ring {a b} {
-        set periods {}
-        set labels {}
-        foreach extra [list 0 $slope_step] {
-            lassign [pair_edges $results [format "b_alone_%s_%.0ff" $ring [expr {$extra * 1e15}]] $ring] edges t0 label
-            lappend periods [review::mean_period [review::edge_window $edges $t0 $count_b]]
-            lappend labels $label
-        }
-        set slope($ring) [expr {([lindex $periods 1] - [lindex $periods 0]) / $slope_step}]
-        puts [format "ring %s alone: %.5f us at %.2f pF, %.5f us at %.2f pF, slope %.4f ns/fF (%s)" \
-            $ring [expr {[lindex $periods 0] * 1e6}] [expr {$load * 1e12}] [expr {[lindex $periods 1] * 1e6}] \
-            [expr {($load + $slope_step) * 1e12}] [expr {$slope($ring) * 1e-6}] [join [lsort -unique $labels] ", "]]
-    }
-
     puts ""
-    puts [format "Part b: ring A at %.2f pF, ring B at %.2f pF plus the extra, %d periods from %.0f us after RUN." \
-        [expr {$load * 1e12}] [expr {$load * 1e12}] $count_b [expr {$start_b * 1e6}]]
-    puts [format "%-8s %12s %18s %18s %12s %14s  %s" extra "beat ns/cyc" "expected, A's" "expected, B's" ratio "phase at start" cards]
-    foreach extra $extras {
-        set name [format "b_pair_%.0ff" [expr {$extra * 1e15}]]
-        lassign [pair_edges $results $name a] edges_a t0 label
-        lassign [pair_edges $results $name b] edges_b
-        set beat [review::beat $edges_a $edges_b $t0 $count_b]
-        set phase [lindex [review::phases $edges_a $edges_b $t0 $count_b] 0]
-        set expected_a [expr {$slope(a) * $extra}]
-        set expected_b [expr {$slope(b) * $extra}]
-        set ratio [expr {$extra > 0 ? [format %.3f [expr {$beat / $expected_b}]] : "-"}]
-        puts [format "%5.0f fF %12.3f %18.3f %18.3f %12s %11.2f ns  %s" [expr {$extra * 1e15}] [expr {$beat * 1e9}] \
-            [expr {$expected_a * 1e9}] [expr {$expected_b * 1e9}] $ratio [expr {$phase * 1e9}] $label]
-        if {abs($extra - 2e-15) < 1e-18} {
-            set tolerance [expr {$floor_b + $share_b * abs($expected_b)}]
-            set ok [expr {abs($beat - $expected_b) <= $tolerance}]
-            puts [format "2 fF pair drifts at %.3f ns/cycle against %.3f expected, tolerance %.3f: %s" \
-                [expr {$beat * 1e9}] [expr {$expected_b * 1e9}] [expr {$tolerance * 1e9}] \
-                [expr {$ok ? "drifts, no lock" : "OUTSIDE"}]]
-            if {!$ok} {
-                incr failures
+    puts [format "Part b: bias and two rings, ring A at %.2f pF, ring B at %.2f pF plus the extra," \
+        [expr {$load * 1e12}] [expr {$load * 1e12}]]
+    puts [format "%d periods of ring A from %.0f us after RUN. Slopes from each ring alone, the other held in reset." \
+        $count_b [expr {$start_b * 1e6}]]
+    foreach cards $card_sets {
+        puts ""
+        set alone {}
+        foreach ring {a b} {
+            foreach extra [list 0 $slope_step] {
+                lappend alone [format "%s_b_alone_%s_%.0ff" $cards $ring [expr {$extra * 1e15}]]
+            }
+        }
+        set pairs [lmap extra $extras {format "%s_b_pair_%.0ff" $cards [expr {$extra * 1e15}]}]
+        if {![ran $results $alone]} {
+            puts "[decks::label $cards]: not all single-ring runs ran, no slope."
+            continue
+        }
+        puts "[decks::label $cards]:"
+        foreach ring {a b} {
+            set periods {}
+            foreach extra [list 0 $slope_step] {
+                lassign [edges_after_run $results [format "%s_b_alone_%s_%.0ff" $cards $ring [expr {$extra * 1e15}]] \
+                    v(tap$ring) $start_b] edges t0
+                lappend periods [review::mean_period [review::edge_window $edges $t0 $count_b]]
+            }
+            set slope($ring) [expr {([lindex $periods 1] - [lindex $periods 0]) / $slope_step}]
+            puts [format "ring %s alone: %.5f us at %.2f pF, %.5f us at %.2f pF, slope %.4f ns/fF" \
+                $ring [expr {[lindex $periods 0] * 1e6}] [expr {$load * 1e12}] [expr {[lindex $periods 1] * 1e6}] \
+                [expr {($load + $slope_step) * 1e12}] [expr {$slope($ring) * 1e-6}]]
+        }
+        puts [format "%-8s %12s %16s %16s %8s %15s   %s" extra "beat ns/cyc" "expected, A's" "expected, B's" ratio \
+            "phase at start" "beat over each third of the window, ns/cyc (phase at its start, ns)"]
+        foreach extra [concat $extras long] name [concat $pairs ${cards}_b_pair_2f_long] {
+            set count $count_b
+            if {$extra eq "long"} {
+                set extra 2e-15
+                set count $count_long
+            }
+            set label [format "%3.0f fF" [expr {$extra * 1e15}]]
+            if {$count != $count_b} {
+                append label ", $count"
+            }
+            if {[dict get $results $name status] ne "ok"} {
+                lassign [dict get $results $name stop] time element
+                puts [format "%-8s  stopped at %.2f us, %s" $label [expr {$time * 1e6}] $element]
+                continue
+            }
+            lassign [edges_after_run $results $name v(tapa) $start_b] edges_a t0
+            lassign [edges_after_run $results $name v(tapb) $start_b] edges_b
+            set beat [review::beat $edges_a $edges_b $t0 $count]
+            set phases [review::phases $edges_a $edges_b $t0 $count]
+            set expected_a [expr {$slope(a) * $extra}]
+            set expected_b [expr {$slope(b) * $extra}]
+            set ratio [expr {$extra > 0 ? [format %.3f [expr {$beat / $expected_b}]] : "-"}]
+
+            # the beat over each third, to show how it moves with phase
+            set window [review::edge_window $edges_a $t0 $count]
+            set third [expr {$count / 3}]
+            set parts {}
+            foreach k {0 1 2} {
+                set from [lindex $window [expr {$k * $third}]]
+                lappend parts [format "%.2f (%.0f)" [expr {[review::beat $edges_a $edges_b $from $third] * 1e9}] \
+                    [expr {[lindex $phases [expr {$k * $third}]] * 1e9}]]
+            }
+            puts [format "%-8s %12.3f %16.3f %16.3f %8s %12.2f ns   %s" $label [expr {$beat * 1e9}] \
+                [expr {$expected_a * 1e9}] [expr {$expected_b * 1e9}] $ratio [expr {[lindex $phases 0] * 1e9}] [join $parts ", "]]
+            if {abs($extra - 2e-15) < 1e-18 && $count == $count_b} {
+                set tolerance [expr {$floor_b + $share_b * abs($expected_b)}]
+                set ok [expr {abs($beat - $expected_b) <= $tolerance}]
+                puts [format "  2 fF pair drifts at %.3f ns/cycle against %.3f expected, tolerance %.3f: %s" \
+                    [expr {$beat * 1e9}] [expr {$expected_b * 1e9}] [expr {$tolerance * 1e9}] \
+                    [expr {$ok ? "drifts" : "OUTSIDE"}]]
+                if {!$ok} {
+                    incr failures
+                }
             }
         }
     }

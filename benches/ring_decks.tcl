@@ -95,22 +95,36 @@ proc decks::header {title corner cards} {
 
 # Copies the cell netlists and the SPICE levels into FOLDER, so that every
 # run of a bench simulates the same netlist while the cells change in the
-# project, and prints their checksums.
+# project, and prints their checksums. REVIEW_NETLIST names a folder that
+# holds all of them, to run a bench again on an earlier netlist.
 proc decks::take_snapshot {folder} {
+    global env
     variable root
     variable cells
     variable snapshot
-    file delete -force $folder
-    file mkdir $folder
     set sources {}
-    foreach cell $cells {
-        lappend sources [file join $root build netlist $cell.spice]
+    if {[info exists env(REVIEW_NETLIST)] && $env(REVIEW_NETLIST) ne ""} {
+        set from [file normalize $env(REVIEW_NETLIST)]
+        if {$from eq [file normalize $folder]} {
+            error "REVIEW_NETLIST must not be the bench's own snapshot folder"
+        }
+        foreach name [list {*}$cells ring grosc_core] {
+            lappend sources [file join $from $name.spice]
+        }
+    } else {
+        foreach cell $cells {
+            lappend sources [file join $root build netlist $cell.spice]
+        }
+        lappend sources [file join $root spice ring.spice] [file join $root spice grosc_core.spice]
     }
-    lappend sources [file join $root spice ring.spice] [file join $root spice grosc_core.spice]
     foreach path $sources {
         if {![file isfile $path]} {
             error "$path is missing: run make netlist"
         }
+    }
+    file delete -force $folder
+    file mkdir $folder
+    foreach path $sources {
         set text [read [set channel [open $path r]]][close $channel]
         set text [regsub -all -line {^\.include\s+ring\.spice\s*$} $text ".include [file join $folder ring.spice]"]
         set channel [open [file join $folder [file tail $path]] w]
@@ -119,10 +133,10 @@ proc decks::take_snapshot {folder} {
     }
     set snapshot $folder
     set sums {}
-    foreach path [lsort [glob -directory $folder *.spice]] {
+    foreach path $sources {
         lappend sums "[file tail $path] [string range [lindex [exec md5sum $path] 0] 0 7]"
     }
-    puts "netlists copied to $folder: [join $sums {, }]"
+    puts "netlists from [file dirname [lindex $sources 0]] and [file dirname [lindex $sources end]], md5: [join $sums {, }]"
 }
 
 proc decks::netlist {name} {
@@ -233,10 +247,11 @@ proc decks::split_core {} {
 # --------------------------------------------------------------------------
 
 # OPTIONS: corner (a dict of decks::corner), cards, co, cm, sco (farads),
-# bout (low, high or a toggle period in seconds), dco (run or stop), split
-# (1 for separate ring supplies), stop, vectors, file.
+# bout (low, high or a toggle period in seconds), bout_start (the first
+# toggle), dco (run or stop), split (1 for separate ring supplies), stop,
+# vectors, file.
 proc decks::core {title options} {
-    set options [dict merge {co 256 cm 64 sco 5.75e-12 bout low dco run split 0} $options]
+    set options [dict merge {co 256 cm 64 sco 5.75e-12 bout low bout_start 10e-6 dco run split 0} $options]
     set corner [dict get $options corner]
     set lines [header $title $corner [dict get $options cards]]
     lappend lines {*}[cell_lines]
@@ -267,8 +282,8 @@ proc decks::core {title options} {
         high {lappend lines "vbout bout_src 0 {vdd}"}
         default {
             set period [measure::number $bout "b_out toggle period"]
-            lappend lines [format "vbout bout_src 0 pulse(0 {vdd} 10u 10n 10n %.6g %.6g)" \
-                [expr {$period / 2 - 10e-9}] $period]
+            lappend lines [format "vbout bout_src 0 pulse(0 {vdd} %.6g 10n 10n %.6g %.6g)" \
+                [dict get $options bout_start] [expr {$period / 2 - 10e-9}] $period]
         }
     }
     lappend lines "rbout bout_src bout 10k"

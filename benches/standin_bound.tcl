@@ -8,12 +8,14 @@ set folder [file join $decks::root build review standin_bound]
 decks::take_snapshot [file join $folder netlist]
 set corner [decks::corner tt]
 set vdd    [dict get $corner vdd]
-set settle 400e-6
+set settle 1.0e-3
 set count  6
 set period 25e-6
 
-# b_out low with the SCO at 5.0 pF and b_out high with it at 6.5 pF give
-# both SCO periods and both DCO periods at codes 256 and 64.
+# The lines' start-up transient decays with a time constant of about
+# 230 us, so the window opens 1.0 ms after RUN. b_out low with the SCO at
+# 5.0 pF and b_out high with it at 6.5 pF give both SCO periods and both
+# DCO periods at codes 256 and 64.
 set cases {
     low  {bout low  sco 5.0e-12}
     high {bout high sco 6.5e-12}
@@ -79,16 +81,21 @@ proc figures {file} {
 # Comparison
 # --------------------------------------------------------------------------
 
-set ran 1
+# A case counts only where both card sets ran it.
 foreach job $jobs result $results {
-    if {[dict get $result status] eq "stopped"} {
-        set ran 0
-    } else {
+    if {[dict get $result status] eq "ok"} {
         set value([dict get $job name]) [figures [dict get $job file]]
     }
 }
-if {!$ran} {
-    puts "A run stopped on the kit's cards, so the comparison cannot be made (see above)."
+set compared {}
+foreach case {low high} {
+    if {[info exists value(kit_$case)] && [info exists value(standin_$case)]} {
+        lappend compared $case
+    } else {
+        puts "b_out $case: a run stopped (see above), so this case is not compared."
+    }
+}
+if {![llength $compared]} {
     exit 1
 }
 
@@ -97,7 +104,7 @@ puts "Schematic, grosc_core at tt, 1.0 V, 27 C, codes 256 and 64, gear, reltol 1
 puts [format "whole cycles of each line's own ring from %.0f us after RUN. Offsets are line minus diode." [expr {$settle * 1e6}]]
 puts ""
 puts [format "%-28s %14s %14s %14s" figure "kit cards" "stand-in cards" difference]
-foreach case {low high} {
+foreach case $compared {
     foreach {key label scale unit} {
         nbs     "NBS offset"     1e3 mV
         nbd     "NBD offset"     1e3 mV
@@ -124,12 +131,19 @@ set periods {
     dco_high high t_dco "DCO period, b_out high"
 }
 foreach {key case vector label} $periods {
+    if {$case ni $compared} {
+        continue
+    }
     foreach cards {kit standin} {
         set t($cards,$key) [dict get $value(${cards}_$case) $vector]
     }
     puts [format "%-28s %11.4f us %11.4f us %+11.2f ns (%+.3f %%)" $label [expr {$t(kit,$key) * 1e6}] \
         [expr {$t(standin,$key) * 1e6}] [expr {($t(standin,$key) - $t(kit,$key)) * 1e9}] \
         [expr {100 * ($t(standin,$key) - $t(kit,$key)) / $t(kit,$key)}]]
+}
+if {[llength $compared] < 2} {
+    puts "The duty needs both cases, so it is not compared."
+    exit 1
 }
 puts ""
 foreach load {5.0 6.5} {

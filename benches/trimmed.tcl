@@ -7,6 +7,7 @@ source [file join [file dirname [file normalize [info script]]] macro.tcl]
 set lock_window    16
 set lock_budget    64
 set measure_cycles 256
+set settle_cycles  16
 
 # trim at 27 C and 1.0 V, then hold the codes
 set result [macro::characterise]
@@ -29,7 +30,7 @@ set file [lindex [macro::session trimmed [list $run]] 0]
 set cycles [dict get [macro::cycles $file] cycles]
 set bits   [measure::bits $cycles]
 set lock   [measure::lock_cycle $bits $lock_window]
-set first  [expr {$lock - 1}]
+set first  [expr {max($lock - 1, $settle_cycles)}]
 if {[llength $cycles] < $first + $measure_cycles} {
     error "the trimmed run locks at cycle $lock and holds [llength $cycles] DCO cycles"
 }

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {dff.sch: static C2MOS master-slave flip-flop, active-low reset} 0 -400 0 0 0.4 0.4 {}
-T {clock pair, minimum; the only gates on CK} 400 -245 0 0 0.2 0.2 {}
+T {clock pair, minimum, the only gates on CK} 400 -245 0 0 0.2 0.2 {}
 T {minimum} 400 -125 0 0 0.2 0.2 {}
 T {minimum} 400 -5 0 0 0.2 0.2 {}
 T {minimum} 400 115 0 0 0.2 0.2 {}
@@ -13,19 +13,19 @@ T {master input, minimum, clocked devices next to ma} 400 235 0 0 0.2 0.2 {}
 T {minimum} 400 355 0 0 0.2 0.2 {}
 T {minimum} 400 475 0 0 0.2 0.2 {}
 T {minimum} 400 595 0 0 0.2 0.2 {}
-T {reset foot under both pull-downs of ma, twice minimum as it is shared} 1400 -245 0 0 0.2 0.2 {}
-T {reset pull-up, minimum; ma high makes the slave drive Q low while CK is high} 1400 -125 0 0 0.2 0.2 {}
+T {reset foot shared by both pull-downs of ma, so twice minimum} 1400 -245 0 0 0.2 0.2 {}
+T {reset pull-up, minimum. With ma high the slave drives Q low while CK is high} 1400 -125 0 0 0.2 0.2 {}
 T {master forward inverter, minimum} 1400 -5 0 0 0.2 0.2 {}
 T {minimum} 1400 115 0 0 0.2 0.2 {}
 T {master feedback, on while CK is high, minimum} 1400 235 0 0 0.2 0.2 {}
 T {minimum} 1400 355 0 0 0.2 0.2 {}
 T {minimum} 1400 475 0 0 0.2 0.2 {}
 T {minimum} 1400 595 0 0 0.2 0.2 {}
-T {slave input from ma itself, not mb: while both phases are low only pull-ups conduct, and a rising ma turns MPSA off} 2400 -245 0 0 0.2 0.2 {}
+T {slave input from ma itself. While both phases are low only pull-ups conduct, and a rising ma turns MPSA off} 2400 -245 0 0 0.2 0.2 {}
 T {minimum} 2400 -125 0 0 0.2 0.2 {}
 T {minimum} 2400 -5 0 0 0.2 0.2 {}
 T {minimum} 2400 115 0 0 0.2 0.2 {}
-T {slave NAND with RN, minimum; QN is its output} 2400 235 0 0 0.2 0.2 {}
+T {slave NAND with RN, minimum, its output is QN} 2400 235 0 0 0.2 0.2 {}
 T {minimum} 2400 355 0 0 0.2 0.2 {}
 T {minimum} 2400 475 0 0 0.2 0.2 {}
 T {minimum} 2400 595 0 0 0.2 0.2 {}

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {lshift.sch: cross-coupled level shifter, VDDA to VDDL} 0 -400 0 0 0.4 0.4 {}
-T {weak, so MNA with a 0.9 V gate wins at 1.32 V; flips down to VDDA 0.75 V at sf, 0 C; longer couples more of yb into yp} 400 -245 0 0 0.2 0.2 {}
-T {minimum; holds yb low while A falls, so coupling cannot pull yb below VSS; wider couples more} 400 -125 0 0 0.2 0.2 {}
-T {against MPA; short NMOS leaks least} 400 -5 0 0 0.2 0.2 {}
+T {weak, so MNA at a 0.9 V gate wins at 1.32 V down to VDDA 0.75 V (sf, 0 C). A longer device couples more of yb into yp} 400 -245 0 0 0.2 0.2 {}
+T {minimum keeper, holds yb low while A falls. A wider one couples more} 400 -125 0 0 0.2 0.2 {}
+T {against MPA, short because short NMOS leaks least} 400 -5 0 0 0.2 0.2 {}
 T {as MPA} 400 115 0 0 0.2 0.2 {}
 T {as MKA} 400 235 0 0 0.2 0.2 {}
 T {as MNA} 400 355 0 0 0.2 0.2 {}

@@ -38,7 +38,7 @@ bank testbench
 .param hold = 0
 .func bit(code, index) {floor(code / pow(2, index)) - 2 * floor(code / pow(2, index + 1))}
 
-* b_out in cycles 0 to 11; the flip-flop's reset leaves it low before
+* b_out in cycles 0 to 11, low before them as the flip-flop's reset leaves it
 .param b0 = 1  b1 = 1  b2 = 0  b3 = 0  b4  = 1  b5  = 0
 .param b6 = 0  b7 = 0  b8 = 0  b9 = 0  b10 = 1  b11 = 0
 

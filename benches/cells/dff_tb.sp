@@ -23,7 +23,7 @@ dff testbench
 
 * Rising clock edge k starts at e0 + k*per and crosses mid-rail tr/2 later
 * (m_k). D and CK share the edge time tr. In the pattern (sel = 1) D moves
-* 3 us ahead of edges 0 to 2, 6, 9 and 12; xa after m_3 and m_5; xa before
+* 3 us ahead of edges 0 to 2; xa after m_3 and m_5; xa before
 * m_7 and m_8; on the falling mid-rail crossing after edges 8 and 11; xa
 * before and after the falling crossing after edges 9 and 10; on m_13 and
 * m_15 themselves. The reset is asserted after edge 16 with CK low and
@@ -51,7 +51,7 @@ rck  cksrc ck 10e3
 * wire and the CLK level shifter's input
 xcck ck    0  cparasitic c=20e-15
 
-* D edges given by their mid-rail crossing t: pwl corners at t -+ tr/2
+* Each D edge starts tr/2 ahead of its mid-rail crossing.
 vd   dsrc dap pwl(0 0
 +  {e0-3u}                      0             {e0-3u+tr}                      {vdd*sel}
 +  {e0+1*per-3u}                {vdd*sel}     {e0+1*per-3u+tr}                0
@@ -70,13 +70,13 @@ vdx  dap  0 pwl(0 {vdd*a*(1-sel)} {e0+per+x} {vdd*a*(1-sel)} {e0+per+x+tr} {vdd*
 rd   dsrc d 10e3
 xcd  d    0  cparasitic c=10e-15
 
-* RUN arrives regenerated on the VDDA rail.
+* RUN arrives regenerated on the VDDA rail. The aperture runs keep it high.
 vrn  rnsrc 0 pwl(0 0
 +  {e0-5u}                      0             {e0-5u+trn}                     {vdd}
-+  {e0+16*per+per/2+3u}         {vdd*sel}     {e0+16*per+per/2+3u+trn}        0
-+  {e0+17*per+3u}               0             {e0+17*per+3u+trn}              {vdd*sel}
-+  {e0+18*per+3u}               {vdd*sel}     {e0+18*per+3u+trn}              0
-+  {e0+18*per+per/2+3u}         0             {e0+18*per+per/2+3u+trn}        {vdd*sel})
++  {e0+16*per+per/2+3u}         {vdd}         {e0+16*per+per/2+3u+trn}        {vdd*(1-sel)}
++  {e0+17*per+3u}               {vdd*(1-sel)} {e0+17*per+3u+trn}              {vdd}
++  {e0+18*per+3u}               {vdd}         {e0+18*per+3u+trn}              {vdd*(1-sel)}
++  {e0+18*per+per/2+3u}         {vdd*(1-sel)} {e0+18*per+per/2+3u+trn}        {vdd})
 rrn  rnsrc rn 10e3
 xcrn rn   0  cparasitic c=10e-15
 

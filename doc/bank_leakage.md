@@ -9,10 +9,11 @@ code inverter or a b_out AND gate in front of each. At ff and 70 C one 1 um by
 and at the end of the next fall it clamps a little below VSS, so an off bit
 loads node 1 nearly as an on bit does. The bank bench (ff, 1.1 V, 70 C, bcs
 capacitors, schematic on the kit's cards, run on copies of the first-cut
-netlists) read the Co LSB at 0.013 fF against 3.63 fF drawn, the Co carry
+netlists) read the Co LSB at 0.013 fF against 3.63 fF at bcs, the Co carry
 error at 41 LSB, and Cm with b_out low at 160 fF instead of a few fF. At tt,
 1.0 V, 27 C the same bench still read the Co LSB at 2.24 fF and a carry error
-of 2.9 LSB, because the gates' junctions put about 2 fF on each off plate.
+of 2.9 LSB, because the gates' junctions and overlaps put about 3 fF on each
+off plate.
 
 The -84 mV dip on off plates in the first cut is not charge injection. It is
 the level where the switch's reverse subthreshold current during node 1's low
@@ -28,4 +29,4 @@ by hand). Bits below 64 fF (Co) and 96 fF (Cm) take a stack of two, which
 leaks 0.086 nA. The PMOS halves, code inverters and AND gates are gone, and
 Cm is gated by one b_out switch under its fixed part, with each bit's code
 switch in series above it. The banks drop from 98 to 25 transistors. The
-figures after the fix are in the banks' datasheet (doc/banks.md).
+figures after the fix are in the capacitor banks' datasheet, section 5.
