@@ -33,11 +33,10 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 
 .PHONY: reading test sim signoff cells-benches clean review-r1
 
-# The kit's cards stop the whole macro (README section 4), so the reading
-# runs on the stand-in cards and says so in every figure it prints.
+# One reading on the kit's cards, outside the sign-off, labelled as such.
 reading: netlist
 	tclsh tcl/standin.tcl run reading tt -deck benches/reading.sp -post "tclsh benches/reading_post.tcl" \
-	    -sample "" -at "" -command "" -cell ""
+	    -cards kit -sample "" -at "" -command "" -cell ""
 
 test: netlist
 	tclsh tests/run.tcl
@@ -63,7 +62,7 @@ review-r1: netlist
 	tclsh benches/r1_ring.tcl tt ss ff ss_high ff_low
 
 review-r3: netlist
-	tclsh benches/r3_coupling.tcl a b
+	tclsh benches/r3_coupling.tcl a b c
 
 review-bias: netlist
 	tclsh benches/bias_lines.tcl
@@ -108,3 +107,27 @@ standin-cards:
 # The kit's flip-flop under slow edges, on the kit's and the stand-in cards
 tool-stop:
 	tclsh benches/tool/dfrbp_stop.tcl
+
+# --------------------------------------------------------------------------
+# Whole-macro corner runs
+# --------------------------------------------------------------------------
+
+# The loop at mid codes from enable, at tt, ss and ff and at 5.0 and 6.5 pF,
+# six runs side by side, each to its own log in build/CARDS/. CARDS is
+# standin or kit, and OPTIONS adds ngspice options to the sign-off's own,
+# e.g. make loop-corners CARDS=kit OPTIONS=trtol=1. Each stand-in run builds
+# its own copy of the cards, since a build replaces the folder. Too long for CI.
+CARDS   := standin
+OPTIONS :=
+
+.PHONY: loop-corners
+loop-corners: netlist
+	@mkdir -p build/$(CARDS)
+	@for corner in tt ss ff; do for load in 5.0e-12 6.5e-12; do \
+	    ( STANDIN_CARDS=$(STANDIN_CARDS)-$${corner}-$$load tclsh tcl/standin.tcl run loop_load $$corner -deck benches/review/loop_load.sp \
+	        -post "tclsh benches/review/loop_load_post.tcl" -at csens=$$load -cards $(CARDS) \
+	        -options "$(OPTIONS)" -sample "" -command "" -cell "" \
+	        > build/$(CARDS)/loop_$${corner}_$$load.log 2>&1; \
+	      echo "exit $$?" >> build/$(CARDS)/loop_$${corner}_$$load.log ) & \
+	done; done; wait
+	@grep -h "cards: loop_load\|^exit\|^standin:" build/$(CARDS)/loop_*.log

@@ -76,7 +76,7 @@ proc macro::session {name runs {overrides {}}} {
         ".param co = [dict get $first co]" \
         ".param cm = [dict get $first cm]" \
         ".param t_enable = 10e-6" \
-        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"]
+        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=15"]
     set files {}
     set index 0
     foreach run $runs {
@@ -142,7 +142,7 @@ proc macro::characterise {} {
         ".param rh = 50" ".param csens = [dict get $first csens]" \
         ".param co = [dict get $first co]" ".param cm = [dict get $first cm]" \
         ".param t_enable = 10e-6" ".param t_bout = $t_bout" \
-        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=9"]
+        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=15"]
     set files {}
     set index 0
     foreach run $runs {
@@ -214,3 +214,61 @@ proc macro::ring_periods {file t_bout} {
     set sco_high [measure::window_period $sco $settled $end 5]
     return [dict create t0_period [expr {$low * $sco_high / $sco_low}] t1_period $high sco_period $sco_high]
 }
+
+# --------------------------------------------------------------------------
+# Loop figures of one whole-macro run
+# --------------------------------------------------------------------------
+
+# Duty over 256 cycles from the detected lock, but not before the bias lines
+# have settled, about 0.3 ms after RUN, with the core power, the flip-flop's
+# late b_out changes, node 1 at the Cm changes and the CPU per DCO cycle.
+proc macro::loop_figures {file cpu} {
+    set lock_window    16
+    set measure_cycles 256
+    set settle_cycles  16
+    set late_limit     100e-9
+
+    set run    [cycles $file]
+    set table  [dict get $run table]
+    set time   [dict get $run time]
+    set cycles [dict get $run cycles]
+    set bits   [measure::bits $cycles]
+
+    # A loop that locks too late, or never, still reads its duty over the
+    # last 256 cycles, so that its rows fail on a figure.
+    set lock  [measure::lock_cycle $bits $lock_window]
+    if {[llength $cycles] < $settle_cycles + $measure_cycles} {
+        error "$file holds [llength $cycles] DCO cycles, [expr {$settle_cycles + $measure_cycles}] needed"
+    }
+    set first [expr {min(max($lock - 1, $settle_cycles), [llength $cycles] - $measure_cycles)}]
+    set duty [measure::duty $bits $first $measure_cycles]
+
+    # core power over the measured cycles, VDDA and VDDL
+    set start [lindex $cycles $first 0]
+    set end   [lindex $cycles [expr {$first + $measure_cycles - 1}] 1]
+    set power [expr {[measure::supply_power $time [measure::column $table v(vdda)] [measure::column $table i(vdda)] $start $end]
+                   + [measure::supply_power $time [measure::column $table v(vddl)] [measure::column $table i(vddl)] $start $end]}]
+
+    # flip-flop timing over the whole run, node 1 at the Cm changes in the window
+    set vdda  [lindex [measure::column $table v(vdda)] end]
+    set late  [measure::late_changes $time [measure::column $table v(xdut.dtap)] [measure::column $table v(xdut.b_out)] \
+                   [expr {$vdda / 2}] [expr {$vdda / 2}] $late_limit]
+    set rail  [measure::rail_distance $time [measure::column $table v(xdut.xcore.dtop)] [measure::column $table v(xdut.b_out)] \
+                   [expr {$vdda / 2}] $start $end]
+
+    return [dict create duty $duty power $power lock $lock late $late rail $rail cpu_cycle [expr {$cpu / [llength $cycles]}]]
+}
+
+# Transient analysis time of each run, in the order of the deck's runs
+proc macro::analysis_times {log} {
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set times [regexp -all -inline -line {^Transient analysis time = (\S+)} $text]
+    set result {}
+    foreach {line value} $times {
+        lappend result [measure::number $value "analysis time"]
+    }
+    return $result
+}
+

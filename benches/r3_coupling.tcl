@@ -27,6 +27,11 @@ set count_a  17
 set start_b  100e-6
 set count_b  36
 set count_long 130
+
+# Part c runs the 2 fF pair of part b as long, once with MIM on every line
+# and once with each ring on a supply source of its own, to tell the
+# coupling paths apart.
+set line_mim 100e-12
 set period   24e-6
 set limit_a  2e-9
 
@@ -114,6 +119,12 @@ foreach cards $card_sets {
                 [dict create stop $stop_b ca $load cb [expr {$load + $extra}]]]
         }
         lappend first [pair_job $cards b_pair_2f_long [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}]]]
+    }
+    if {"c" in $parts} {
+        foreach {name extra} [list c_mim [dict create line_cap $line_mim] c_supplies {supplies separate}] {
+            lappend first [pair_job $cards $name [dict merge [dict create stop $stop_long ca $load \
+                cb [expr {$load + 2e-15}]] $extra]]
+        }
     }
 }
 set results [run_all $first]
@@ -210,29 +221,43 @@ if {"b" in $parts} {
         $count_b [expr {$start_b * 1e6}]]
     foreach cards $card_sets {
         puts ""
-        set alone {}
+        set pairs [lmap extra $extras {format "%s_b_pair_%.0ff" $cards [expr {$extra * 1e15}]}]
+
+        # A ring whose own pair of runs stopped takes its slope across the
+        # rings, which are the same netlist: one at 5.75 pF, the other at
+        # 5.79 pF, each alone.
+        array unset alone
         foreach ring {a b} {
             foreach extra [list 0 $slope_step] {
-                lappend alone [format "%s_b_alone_%s_%.0ff" $cards $ring [expr {$extra * 1e15}]]
+                set name [format "%s_b_alone_%s_%.0ff" $cards $ring [expr {$extra * 1e15}]]
+                if {[dict get $results $name status] eq "ok"} {
+                    lassign [edges_after_run $results $name v(tap$ring) $start_b] edges t0
+                    set alone($ring,$extra) [review::mean_period [review::edge_window $edges $t0 $count_b]]
+                }
             }
-        }
-        set pairs [lmap extra $extras {format "%s_b_pair_%.0ff" $cards [expr {$extra * 1e15}]}]
-        if {![ran $results $alone]} {
-            puts "[decks::label $cards]: not all single-ring runs ran, no slope."
-            continue
         }
         puts "[decks::label $cards]:"
-        foreach ring {a b} {
-            set periods {}
-            foreach extra [list 0 $slope_step] {
-                lassign [edges_after_run $results [format "%s_b_alone_%s_%.0ff" $cards $ring [expr {$extra * 1e15}]] \
-                    v(tap$ring) $start_b] edges t0
-                lappend periods [review::mean_period [review::edge_window $edges $t0 $count_b]]
+        set slopes 1
+        foreach ring {a b} other {b a} {
+            set pair {}
+            foreach {light heavy} [list $ring $ring $other $ring $ring $other] {
+                if {$pair eq "" && [info exists alone($light,0)] && [info exists alone($heavy,$slope_step)]} {
+                    set pair [list $light $heavy]
+                }
             }
-            set slope($ring) [expr {([lindex $periods 1] - [lindex $periods 0]) / $slope_step}]
-            puts [format "ring %s alone: %.5f us at %.2f pF, %.5f us at %.2f pF, slope %.4f ns/fF" \
-                $ring [expr {[lindex $periods 0] * 1e6}] [expr {$load * 1e12}] [expr {[lindex $periods 1] * 1e6}] \
-                [expr {($load + $slope_step) * 1e12}] [expr {$slope($ring) * 1e-6}]]
+            if {$pair eq ""} {
+                puts "ring $ring: no single-ring pair of runs, no slope"
+                set slopes 0
+                continue
+            }
+            lassign $pair light heavy
+            set slope($ring) [expr {($alone($heavy,$slope_step) - $alone($light,0)) / $slope_step}]
+            puts [format "ring %s: %.5f us with ring %s alone at %.2f pF, %.5f us with ring %s alone at %.2f pF, slope %.4f ns/fF" \
+                $ring [expr {$alone($light,0) * 1e6}] $light [expr {$load * 1e12}] [expr {$alone($heavy,$slope_step) * 1e6}] \
+                $heavy [expr {($load + $slope_step) * 1e12}] [expr {$slope($ring) * 1e-6}]]
+        }
+        if {!$slopes} {
+            continue
         }
         puts [format "%-8s %12s %16s %16s %8s %15s   %s" extra "beat ns/cyc" "expected, A's" "expected, B's" ratio \
             "phase at start" "beat over each third of the window, ns/cyc (phase at its start, ns)"]
@@ -280,6 +305,42 @@ if {"b" in $parts} {
                     incr failures
                 }
             }
+        }
+    }
+}
+# --------------------------------------------------------------------------
+# Part c: the 2 fF pair with the lines decoupled or the supplies apart
+# --------------------------------------------------------------------------
+
+if {"c" in $parts} {
+    puts ""
+    puts [format "Part c: the 2 fF pair of part b over %d periods, with %.0f pF of MIM on every line, and with each" \
+        $count_long [expr {$line_mim * 1e12}]]
+    puts "ring on a supply source of its own through 10 Ohm with 1 nF."
+    puts [format "%-15s %-24s %12s %15s   %s" cards case "beat ns/cyc" "phase at start" \
+        "beat over each third of the window, ns/cyc (phase at its start, ns)"]
+    foreach cards $card_sets {
+        foreach name {c_mim c_supplies} label {"MIM on the lines" "supplies apart"} {
+            set key ${cards}_$name
+            if {[dict get $results $key status] ne "ok"} {
+                lassign [dict get $results $key stop] time element
+                puts [format "%-15s %-24s stopped at %.2f us, %s" [decks::label $cards] $label [expr {$time * 1e6}] $element]
+                continue
+            }
+            lassign [edges_after_run $results $key v(tapa) $start_b] edges_a t0
+            lassign [edges_after_run $results $key v(tapb) $start_b] edges_b
+            set phases [review::phases $edges_a $edges_b $t0 $count_long]
+            set window [review::edge_window $edges_a $t0 $count_long]
+            set third [expr {$count_long / 3}]
+            set thirds {}
+            foreach k {0 1 2} {
+                lappend thirds [format "%.2f (%.0f)" \
+                    [expr {[review::beat $edges_a $edges_b [lindex $window [expr {$k * $third}]] $third] * 1e9}] \
+                    [expr {[lindex $phases [expr {$k * $third}]] * 1e9}]]
+            }
+            puts [format "%-15s %-24s %12.3f %12.2f ns   %s" [decks::label $cards] $label \
+                [expr {[review::beat $edges_a $edges_b $t0 $count_long] * 1e9}] [expr {[lindex $phases 0] * 1e9}] \
+                [join $thirds ", "]]
         }
     }
 }

@@ -21,7 +21,10 @@ grosc reading at typical, 50 %RH
 save time v(clk) v(bout) v(vddl)
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
+
+* The kit's cards need trtol 1 to carry the whole macro, as in the loop bench.
+option trtol=1
 tran 1u 6.0m 0 2u
 wrdata reading.txt v(clk) v(bout) v(vddl)
 .endc

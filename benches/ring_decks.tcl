@@ -319,13 +319,28 @@ proc decks::core {title options} {
 # The bias and two rings, ring A on the SCO lines and ring B on the DCO
 # lines, each node 1 loaded by a plain capacitor and the wire of grosc_core.
 # OPTIONS: corner, cards, ca, cb (farads), hold_a and hold_b (1 keeps that
-# ring in reset), stop, vectors, file.
+# ring in reset), line_cap (MIM added on every line, farads), supplies
+# (shared, or separate for a source of each ring's own), stop, vectors,
+# file.
 proc decks::pair {title options} {
-    set options [dict merge {hold_a 0 hold_b 0} $options]
+    set options [dict merge {hold_a 0 hold_b 0 line_cap 0 supplies shared} $options]
     set lines [header $title [dict get $options corner] [dict get $options cards]]
     lappend lines {*}[cell_lines] ".include [netlist ring]" {*}[supply_lines] \
         "xbias vdda 0 ibias en nba pba nbb pbb run runb bias"
+    set side [expr {sqrt([dict get $options line_cap] / 1.5e-3)}]
     foreach ring {a b} {
+        set vdd vdda
+        if {[dict get $options supplies] eq "separate"} {
+            set vdd vdd_$ring
+            lappend lines "vdd_$ring vdd_${ring}_src 0 {vdd}" "rdd_$ring vdd_${ring}_src vdd_$ring 10" \
+                "cdd_$ring vdd_$ring 0 1n"
+        } elseif {[dict get $options supplies] ne "shared"} {
+            error "supplies must be shared or separate, not \"[dict get $options supplies]\""
+        }
+        if {[dict get $options line_cap] > 0} {
+            lappend lines [format "xcnb$ring nb$ring 0 cap_cmim w=%.4g l=%.4g m=1" $side $side] \
+                [format "xcpb$ring pb$ring $vdd cap_cmim w=%.4g l=%.4g m=1" $side $side]
+        }
         if {[dict get $options hold_$ring]} {
             set run "hold_$ring hold_${ring}b"
             lappend lines "vhold_$ring hold_${ring}_src 0 0" "rhold_$ring hold_${ring}_src hold_$ring 10k" \
@@ -333,7 +348,7 @@ proc decks::pair {title options} {
         } else {
             set run "run runb"
         }
-        lappend lines "xring_$ring vdda 0 n1$ring tap$ring tapb$ring nb$ring pb$ring $run ring" \
+        lappend lines "xring_$ring $vdd 0 n1$ring tap$ring tapb$ring nb$ring pb$ring $run ring" \
             "c$ring n1$ring 0 [dict get $options c$ring]" \
             "xwn1$ring n1$ring 0 cparasitic C=30f" \
             "xwnb$ring nb$ring 0 cparasitic C=50f" \

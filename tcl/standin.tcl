@@ -758,17 +758,29 @@ proc standin::run {bench_name corner_name options} {
     set cells [expr {[dict get $bench kind] eq "deck" ? [dict get $library cells] : [dict get $bench cell]}]
 
     # run folder, cards and check
-    set folder [file join $root build standin $bench_name [folder_name $corner $at $sample]]
+    set kind [dict get $options cards]
+    if {$kind ni {standin kit}} {
+        error "cards must be standin or kit, not \"$kind\""
+    }
+    set folder [file join $root build $kind $bench_name [folder_name $corner $at $sample]]
     file delete -force $folder
     file mkdir $folder
-    set cards [file normalize $env(STANDIN_CARDS)]
-    prepare_cards $cards $folder
+    if {$kind eq "kit"} {
+        set cards [kit_models]
+        set label "kit cards"
+        write_spiceinit $folder 1
+    } else {
+        set cards [file normalize $env(STANDIN_CARDS)]
+        set label "stand-in cards"
+        prepare_cards $cards $folder
+    }
+    set spice [string trim "[spice_options $config] [dict get $options options]"]
 
     # header and cells
     set header [file join $folder header.spice]
     set netlist [file join $folder cells.spice]
     set channel [open $header w]
-    puts -nonewline $channel [header_text $corner $cards $sample [spice_options $config]]
+    puts -nonewline $channel [header_text $corner $cards $sample $spice]
     close $channel
     set channel [open $netlist w]
     puts -nonewline $channel [cells_text $bench_name $cells [file join $root [dict get $library schematic]]]
@@ -787,9 +799,11 @@ proc standin::run {bench_name corner_name options} {
         close $channel
         set text [run_deck_text $deck_text [file dirname $deck] $header $netlist \
             [dict get $library cells] [header_names $corner]]
-        append output [run_ngspice $folder $bench_name $text]
+        # The deck's log is run.log and the deck run.sp, as the sign-off names them,
+        # since a post reads the deck's log.
+        append output [run_ngspice $folder run $text]
         if {[dict get $bench post] ne ""} {
-            append output [run_command [dict get $bench post] [file join $folder run.log]]
+            append output [run_command [dict get $bench post] [file join $folder post.log]]
         }
     } else {
         append output [run_command [dict get $bench command] [file join $folder command.log]]
@@ -806,7 +820,7 @@ proc standin::run {bench_name corner_name options} {
     }
 
     # figures
-    set figures [figure_lines $output $bench_name "stand-in cards"]
+    set figures [figure_lines $output $bench_name $label]
     if {![llength $figures]} {
         error "bench $bench_name printed no figure (see $folder)"
     }
@@ -820,7 +834,11 @@ proc standin::run {bench_name corner_name options} {
     if {$sample ne ""} {
         append where ", sample $sample"
     }
-    puts "stand-in cards (swigate = 0, copy in $cards): bench $bench_name at corner $where, schematic, run in $folder"
+    if {$kind eq "kit"} {
+        puts "kit cards ($cards, options $spice): bench $bench_name at corner $where, schematic, run in $folder"
+    } else {
+        puts "stand-in cards (swigate = 0, copy in $cards, options $spice): bench $bench_name at corner $where, schematic, run in $folder"
+    }
 }
 
 # --------------------------------------------------------------------------
@@ -828,7 +846,7 @@ proc standin::run {bench_name corner_name options} {
 # --------------------------------------------------------------------------
 
 proc standin::usage {} {
-    error "usage: tclsh tcl/standin.tcl cards FOLDER\n       tclsh tcl/standin.tcl run BENCH CORNER ?-sample N? ?-at k=v,...? ?-deck FILE? ?-post COMMAND? ?-command COMMAND -cell CELLS?"
+    error "usage: tclsh tcl/standin.tcl cards FOLDER\n       tclsh tcl/standin.tcl run BENCH CORNER ?-sample N? ?-at k=v,...? ?-deck FILE? ?-post COMMAND? ?-command COMMAND -cell CELLS? ?-cards standin|kit? ?-options SPICE?"
 }
 
 proc standin::main {argv} {
@@ -863,7 +881,7 @@ proc standin::main {argv} {
             if {$corner eq ""} {
                 error "name a corner: make standin BENCH=NAME CORNER=NAME"
             }
-            set options [dict create sample "" at "" deck "" post "" command "" cell ""]
+            set options [dict create sample "" at "" deck "" post "" command "" cell "" cards standin options ""]
             foreach {key value} [lrange $argv 3 end] {
                 set key [string range $key 1 end]
                 if {![dict exists $options $key]} {

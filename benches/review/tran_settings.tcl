@@ -395,7 +395,10 @@ proc tran::main {} {
             }
             lappend duties [dict get $figures(standin,$reltol,$csens) duty]
         }
-        dict set errors $reltol [expr {$duties eq "stopped" ? "stopped" : [errors $duties $reference_duties]}]
+        if {$duties ne "stopped"} {
+            set duties [errors $duties $reference_duties]
+        }
+        dict set errors $reltol $duties
     }
 
     puts ""
@@ -443,13 +446,13 @@ proc tran::main {} {
     puts "as did every finer setting"
 }
 
-proc tran::job {cards folder reltol csens root} {
+proc tran::job {cards models reltol csens folder} {
     set name "${cards}_${reltol}_[string map {. p} [format %.1f [expr {$csens * 1e12}]]]pF"
-    set run_folder [file join $root $name]
+    set run_folder [file join $folder $name]
     set file [file join $run_folder $name.txt]
     set title "grosc core, integration settings, gear reltol $reltol, SCO [load_label $csens], [cards_label $cards]"
     return [dict create name $name cards $cards reltol $reltol csens $csens folder $run_folder file $file \
-        deck [deck $title $folder $reltol $csens $file]]
+        deck [deck $title $models $reltol $csens $file]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -13,47 +13,46 @@ bias comes from the tag's reference.
 ## 1. Block diagram
 
 ```
- IBIAS -> [bias: shared mirror, per-ring R and decoupling] -NBS,PBS,NBD,PBD-+
- EN ----> (bias enable, ring reset, flip-flop reset, bypass timer)          |
- SENSE -> [SCO ring, sensor on node 1] --tap--> D  [dff] --b_out--+--> [lshift] -> BOUT
- CO[8:0] -> [cobank] --+                          CK ^           |
- CM[6:0] -> [cmbank] --+-> [DCO ring, node 1] --tap--+-----------|--> [lshift] -> CLK
-                 ^ b_out AND CM[i] ---------------------------------+
+ IBIAS -> [bias: shared mirror, per-ring 2 MOhm lines, timer, RUN, bypass] -NBS,PBS,NBD,PBD-+
+ EN ----> (bias enable; RUN releases rings and flip-flop; bypass opens later)              |
+ SENSE -> [SCO ring, sensor on node 1] --tapbuf--> D  [dff] --b_out--+--> [lshift] -> BOUT
+ CO[8:0] -> [cobank] --+                              CK ^           |
+ CM[6:0] -> [cmbank] --+-> [DCO ring, node 1] --tapbuf--+------------|--> [lshift] -> CLK
+                 ^ b_out AND CM[i] (series switches) ----------------+
 ```
 
 The leaf cells are xschem schematics in cells/, netlisted by the build. The
 levels above them are SPICE in spice/: ring, grosc_core (both rings, both
 banks, the bias) and grosc_analog (the core, the flip-flop and two level
-shifters). The sensor is a bench model in spice/sensor.spice.
+shifters). The sensor is a bench model in spice/sensor.spice. The cells are
+described in doc/core.md, doc/cells.md and doc/banks.md.
 
 ## 2. Results
 
-The table lists every figure measured so far. None of the rows of the
-specification is met yet, because the whole-macro transient stops at the
-first tap edges (doc/whole_macro_timestep.md); every row stands on
-signoff/pending with its reason.
+The table lists the figures measured so far, each with its source and run.
+Schematic figures come from the kit's cards unless the row says stand-in
+cards (the kit's cards with the gate current off, doc/standin.md). The rows
+of the specification that are not met stand on signoff/pending with their
+reasons.
 
-| Figure | Value | Row | Source | Run |
-|---|---|---|---|---|
-| Sensor at 10 %RH | 5.000 pF | sensor scaling | bench model | tests/sensor_check.sh, tt, 1.0 V, 27 C |
-| Sensor at 90 %RH | 6.500 pF | sensor scaling | bench model | tests/sensor_check.sh, tt, 1.0 V, 27 C |
-| Ring period, 5.5 pF on node 1 | 19.23 us | none (block figure) | schematic | one ring with fixed bias, gear, reltol 1e-5, by hand |
-| Tap buffer supply current | 8.8 nA | tapbuf budget 30 nA | schematic | benches/cells/tapbuf_tb.sp, tt |
-| Flip-flop clock to Q, ss 0.9 V 0 C | 2.05 ns | dff budget 1 us | schematic | benches/cells/dff_tb.sp, ss |
-| Level shifter flips at VDDA 0.9 V, VDDL 1.32 V | yes | lshift budget | schematic | benches/cells/lshift_tb.sp, ss |
-| function_typical, power, trim and trimmed rows | not measured | all | schematic | signoff run, stops at the first tap edges (1.3 ms since the MIM timer) |
+RESULTS_TABLE
 
 ## 3. Use
 
-Two commands serve day to day. The first runs the macro at the typical corner
-at 50 %RH with mid codes and prints the duty and the reading; the second runs
-the tests.
+The first command runs the macro at the typical corner at 50 %RH with mid
+codes, on the kit's cards with trtol 1 (section 4), and prints the duty and
+the reading. The second runs the tests.
 
     make reading
     make test
 
 The test command builds the netlists and runs `tclsh tests/run.tcl`, which
-ends with a line `N passed, M failed`.
+ends with a line `N passed, M failed`. Longer runs are make targets whose
+results are recorded in doc/: `make loop-corners` (the whole macro at tt, ss
+and ff, both span ends), `make review-r1`, `make review-r3`,
+`make review-bias`, `make review-tran`, `make standin-bound` and
+`make tool-stop`. `make standin BENCH=NAME CORNER=NAME` runs a sign-off bench
+on the stand-in cards.
 
 ## 4. Sign-off
 
@@ -63,12 +62,15 @@ PDK_ROOT. `make signoff` runs `signoff run signoff/grosc.toml`. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
 failed stands on signoff/pending.
 
-CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
-prints signoff/pending. Its wall time and the CPU of one loop, trim and
-trimmed run are recorded below from the run that made them.
+ngspice 45 with the kit's PSP cards stops with "Timestep too small" in the
+whole macro with its default truncation-error setting (trtol 7). With trtol 1
+the kit's cards carry the macro at tt, at about five times the time points,
+so the loop bench runs with trtol 1 and the ring-only and trimmed benches,
+whose many points CI could not hold at that cost, keep the default and stand
+on signoff/pending as tool rows (doc/whole_macro_timestep.md).
 
-| Run | Figure | Machine |
-|---|---|---|
-| whole CI run, clean clone, every whole-macro run stopping at 2.0 ms | 265 s wall, SIGNOFF OPEN | 8 cores |
-| one trim characterisation (stops at 2.0 ms) | 13.1 s CPU | 1 core |
-| loop, trimmed | not measured (stops at the first tap edges) | 1 core |
+CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
+prints signoff/pending. Its wall time and the CPU of the runs are recorded
+below from the runs that made them.
+
+CPU_TABLE

@@ -72,8 +72,8 @@ that the run writes are listed below.
 | gate_standin.log, gate_kit.log, sourcepath/ | the gate-current check of section 4 |
 | header.spice | the corner's model sections of the copy, seed and [spice] options, temperature and parameters, in the form that signoff writes |
 | cells.spice | the netlists of every [library] cell for a deck, or of the bench's cell list for a command |
-| BENCH.sp, BENCH.log | the run deck of a deck bench and its ngspice log |
-| run.log, command.log | the output of the post script or of the command |
+| run.sp, run.log | the run deck of a deck bench and its ngspice log, named as the sign-off names them, since a post reads the deck's log |
+| post.log, command.log | the output of the post script or of the command |
 
 The run deck holds the deck's title, then includes of the header and the
 cells, then the deck itself. The deck's `.lib` lines, its `.temp` line, its

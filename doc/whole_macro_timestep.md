@@ -1,49 +1,36 @@
-# Whole-macro transient stops at the first tap edges
+# Whole-macro transient stops on the kit's cards
 
-## Failure
-The whole macro (grosc_analog with the bench's sensor, supplies and codes),
-tt, 1.0 V, 27 C, schematic, stops with "Timestep too small" between 2.0 and
-2.6 ms after enable (1.3 ms since the bias timer became a MIM capacitor and the rings start sooner), when the two rings, which start in phase from the same
-reset, give their first tap edges. It stops in the loop bench (at 2.2 ms), in
-the trim bench's characterisation runs and in hand runs of the same netlist.
+## 1. Failure
 
-## What was tried
-Each line is one hand run of the same netlist with one change.
+With the sign-off's settings (gear, reltol 1e-4, ngspice's default trtol 7 and chgtol 1e-14), the whole macro stops with "Timestep too small" on the kit's cards. The log names whatever failed its test first, most often the sensor's ESD diode (d.xsensor.xesd_vss.diodevss_2kv) or a supply node. The first cut stopped at its first tap edges. The reworked core stops at or just after RUN, about 0.21 to 0.23 ms after EN at tt. The kit's own sg13g2_dfrbp_1 shows the same stop in 2 of 28 cases of `make tool-stop` and none on the stand-in cards (note on the stand-in cards, section 5), which is the repeatable case that the tool rows of signoff/pending point at.
 
-| Change | Result |
+## 2. What was tried
+
+Each line below is one hand run at tt, 1.0 V, 27 C, schematic, on the kit's cards with the settings above unless the line says otherwise.
+
+| Run | Result |
 |---|---|
-| rings, bias and banks only, b_out held by a source | runs 3 ms to the end |
-| flip-flop removed, b_out held by resistors | stops at 2.36 ms |
-| level shifters removed | stops at 2.02 ms |
-| flip-flop and level shifters at L = 0.5 um | stops at 2.02 ms |
-| tap buffers replaced by plain inverters | stops at 2.02 ms |
-| sensor's ESD diodes removed | stops at 2.02 ms |
-| gear or trap, reltol 1e-3 or 1e-4, maxord 1 | stops at 2.02 to 2.14 ms |
-| gmin 1e-10, rshunt 1e10 or 1e14, klu, itl4 200 | stops at 2.02 to 2.12 ms |
-| supply of 1 mOhm or 10 Ohm, with or without decoupling | stops at 2.02 to 2.56 ms |
-| step cap of 200 ns instead of 2 us | stops at 2.18 ms |
-| grosc_core alone, b_out held high through 10 kOhm, top codes | stops at 2.05 ms |
-| linear 50 kOhm in place of the rhigh line resistors | stops at 3.04 ms |
-| abstol 1e-10, vntol 1e-5, rshunt 1e11, reltol 2e-4 | stops at 2.02 to 2.14 ms |
+| bias, both rings, four-stage starved tap buffers, b_out held low | ran to 0.7 ms, the end |
+| as above, tap buffer of two starved stages and two plain inverters | stopped at 0.322 ms, where node 1 first reached its rail |
+| as above, the two plain inverters removed | stopped at 0.391 ms |
+| the first run with reltol 3e-4, or trtol 20, or vntol 1e-5, abstol 1e-10 and chgtol 1e-13 | stopped at 0.335 to 0.405 ms |
+| whole macro with the first-cut flip-flop and level shifters | stopped at the RUN edge, 0.314 ms |
+| as above, flip-flop reset tied high | stopped at the RUN edge |
+| as above, flip-flop removed and b_out held | ran to 0.6 ms, the end |
+| as above, every flip-flop and shifter device lengthened to 4 um | passed RUN, stopped at 0.760 ms |
+| ring-only characterisation deck, under `signoff sim` | stopped at 0.314 ms |
+| the same deck by hand with a 0.45 ms stop time | ran to its end |
+| the same deck with every 0.13 um device lengthened to 1 um, or to 4 um | stopped at 0.383 and 0.315 ms |
+| final cells, whole macro, trtol 7 with chgtol 1e-16, trtol 3 with chgtol 1e-16, trtol 7 with chgtol 1e-18 | stopped at 0.2157, 0.2152 and 0.2146 ms |
+| final cells, whole macro, trtol 1 with chgtol 1e-15 | ran to 0.7 ms, the end |
+| final cells, whole macro, trtol 1 with chgtol 1e-18 | ran to 1.2 ms, the end, in 612 s of CPU and 144 467 time points |
 
-No node leaves the rails at the stop. At that instant the SCO and DCO tap
-buffers switch within a few ns of each other, so the flip-flop samples its D
-input on its clock edge, and the floating bottom plates of the off bank bits
-move with the DCO's loaded node.
+Whether a run stops turns on details such as the stop time of the transient and the init file, so the stop belongs to the simulation of the PSP cards' gate current, not to one node of the circuit. The only setting that carried every run tried is trtol 1, which tightens the truncation-error control and takes about five times the time points.
 
-A reduced bench of two tap buffers and the flip-flop, driven by 5 us ramps
-from one 10 Ohm supply, was run over a grid of ten input offsets and edge
-times. It stopped in 8 to 9 of the 10 cases with the flip-flop present or
-absent, in 4 of 10 with the two tap buffers alone, and in none with one tap
-buffer alone. The stop therefore needs two cells that switch at nearly the
-same instant from one supply, and does not need the flip-flop. The model
-parameter that causes it has not been found.
+## 3. Fix
 
-## State
-Not fixed. A design that never lets a regenerative cell see a slow edge (a
-faster squaring stage ahead of the flip-flop and level shifters) is the next
-attempt; a Schmitt first stage in tapbuf alone was tried and still stopped at
-2.04 ms. Every row that needs the locked loop is on the pending list with this
-note as its reason. The loop bench must also check that b_out changes only
-just after a DCO rising edge, since a wrong Newton solution can flip the
-flip-flop without stopping the run.
+The sign-off's default settings still stop on the kit's cards, so the rows that need a whole-macro or ring-only run stand on signoff/pending as tool rows, with this note and `make tool-stop` as their case. The recorded corner runs use trtol 1 (section 4). The stand-in cards do not cure the stop on their own. With the final cells and the default settings, three of the six corner runs on the stand-in cards stopped as well (section 4).
+
+## 4. Corner runs
+
+`make loop-corners CARDS=kit OPTIONS=trtol=1` runs the loop deck at one load (benches/review/loop_load.sp) at tt, ss and ff and at 5.0 and 6.5 pF, mid codes, from enable.
