@@ -95,11 +95,18 @@ POST    :=
 COMMAND :=
 CELL    :=
 
-.PHONY: standin standin-cards tool-stop
+.PHONY: standin standin-cards standin-rows tool-stop
 
 standin: netlist
 	tclsh tcl/standin.tcl run "$(BENCH)" "$(CORNER)" -sample "$(SAMPLE)" -at "$(AT)" \
 	    -deck "$(DECK)" -post "$(POST)" -command "$(COMMAND)" -cell "$(CELL)"
+
+# A bench on the stand-in cards, its figures set against the rows
+standin-rows: netlist
+	@mkdir -p build/standin
+	tclsh tcl/standin.tcl run "$(BENCH)" "$(CORNER)" -sample "$(SAMPLE)" -at "$(AT)" \
+	    -deck "" -post "" -command "" -cell "" | tee build/standin/$(BENCH)_rows.log
+	tclsh tcl/standin_rows.tcl build/standin/$(BENCH)_rows.log "$(BENCH)" signoff/grosc.limits.toml
 
 standin-cards:
 	tclsh tcl/standin.tcl cards build/standin/cards
