@@ -33,10 +33,11 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 
 .PHONY: reading test sim signoff cells-benches clean review-r1
 
-# One reading on the kit's cards, outside the sign-off, labelled as such.
+# One reading outside the sign-off. It runs on the stand-in cards, because the
+# kit's cards stopped it at 4.78 ms even with trtol 1, and its figures say so.
 reading: netlist
 	tclsh tcl/standin.tcl run reading tt -deck benches/reading.sp -post "tclsh benches/reading_post.tcl" \
-	    -cards kit -sample "" -at "" -command "" -cell ""
+	    -cards standin -sample "" -at "" -command "" -cell ""
 
 test: netlist
 	tclsh tests/run.tcl

@@ -28,10 +28,13 @@ set start_b  100e-6
 set count_b  36
 set count_long 130
 
-# Part c runs the 2 fF pair of part b as long, once with MIM on every line
-# and once with each ring on a supply source of its own, to tell the
-# coupling paths apart.
+# Part c runs the 2 fF pair of part b as long, with MIM on every line, with
+# each ring on a supply source of its own, and with each ring on a bias and
+# supply of its own, where only the solver's shared time steps join the
+# rings, to tell the coupling paths apart. The MIM slows the bias's start, and RUN then rises
+# about 0.73 ms after enable.
 set line_mim 100e-12
+array set run_by [list c_mim 0.8e-3 c_supplies [dict get $corner run_by] c_apart [dict get $corner run_by]]
 set period   24e-6
 set limit_a  2e-9
 
@@ -80,10 +83,10 @@ proc ran {results names} {
     return 1
 }
 
-proc edges_after_run {results name vector offset} {
+proc edges_after_run {results name vector offset {bound {}}} {
     global corner vdd
     set table [measure::read_table [dict get $results $name file]]
-    set run [decks::run_time $table $corner]
+    set run [decks::run_time $table [expr {$bound eq "" ? $corner : [dict merge $corner [list run_by $bound]]}]]
     return [list [decks::edges $table $vector $vdd] [expr {$run + $offset}]]
 }
 
@@ -101,6 +104,7 @@ set stop_a [expr {[dict get $corner run_by] + $start_a + ($count_a + 2) * $perio
 set common_a [dict create sco $load stop $stop_a vectors {v(stap) v(dtap) v(run)}]
 set stop_b [expr {[dict get $corner run_by] + $start_b + ($count_b + 2) * $period}]
 set stop_long [expr {[dict get $corner run_by] + $start_b + ($count_long + 2) * $period}]
+set stop_mim  [expr {$run_by(c_mim) + $start_b + ($count_long + 2) * $period}]
 foreach cards $card_sets {
     if {"a" in $parts} {
         lappend first [core_job $cards a_low  [dict merge $common_a {bout low}]] \
@@ -121,7 +125,8 @@ foreach cards $card_sets {
         lappend first [pair_job $cards b_pair_2f_long [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}]]]
     }
     if {"c" in $parts} {
-        foreach {name extra} [list c_mim [dict create line_cap $line_mim] c_supplies {supplies separate}] {
+        foreach {name extra} [list c_mim [dict create line_cap $line_mim stop $stop_mim] c_supplies {supplies separate} \
+            c_apart {supplies apart}] {
             lappend first [pair_job $cards $name [dict merge [dict create stop $stop_long ca $load \
                 cb [expr {$load + 2e-15}]] $extra]]
         }
@@ -314,21 +319,22 @@ if {"b" in $parts} {
 
 if {"c" in $parts} {
     puts ""
-    puts [format "Part c: the 2 fF pair of part b over %d periods, with %.0f pF of MIM on every line, and with each" \
+    puts [format "Part c: the 2 fF pair of part b over %d periods, with %.0f pF of MIM on every line, with each" \
         $count_long [expr {$line_mim * 1e12}]]
-    puts "ring on a supply source of its own through 10 Ohm with 1 nF."
+    puts "ring on a supply source of its own through 10 Ohm with 1 nF, and with each ring on a bias and supply"
+    puts "of its own."
     puts [format "%-15s %-24s %12s %15s   %s" cards case "beat ns/cyc" "phase at start" \
         "beat over each third of the window, ns/cyc (phase at its start, ns)"]
     foreach cards $card_sets {
-        foreach name {c_mim c_supplies} label {"MIM on the lines" "supplies apart"} {
+        foreach name {c_mim c_supplies c_apart} label {"MIM on the lines" "supplies apart" "biases apart"} {
             set key ${cards}_$name
             if {[dict get $results $key status] ne "ok"} {
                 lassign [dict get $results $key stop] time element
                 puts [format "%-15s %-24s stopped at %.2f us, %s" [decks::label $cards] $label [expr {$time * 1e6}] $element]
                 continue
             }
-            lassign [edges_after_run $results $key v(tapa) $start_b] edges_a t0
-            lassign [edges_after_run $results $key v(tapb) $start_b] edges_b
+            lassign [edges_after_run $results $key v(tapa) $start_b $run_by($name)] edges_a t0
+            lassign [edges_after_run $results $key v(tapb) $start_b $run_by($name)] edges_b
             set phases [review::phases $edges_a $edges_b $t0 $count_long]
             set window [review::edge_window $edges_a $t0 $count_long]
             set third [expr {$count_long / 3}]

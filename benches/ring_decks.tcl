@@ -320,22 +320,36 @@ proc decks::core {title options} {
 # lines, each node 1 loaded by a plain capacitor and the wire of grosc_core.
 # OPTIONS: corner, cards, ca, cb (farads), hold_a and hold_b (1 keeps that
 # ring in reset), line_cap (MIM added on every line, farads), supplies
-# (shared, or separate for a source of each ring's own), stop, vectors,
-# file.
+# (shared, separate for a source of each ring's own, or apart for a whole
+# bias and supply of each ring's own), stop, vectors, file.
 proc decks::pair {title options} {
     set options [dict merge {hold_a 0 hold_b 0 line_cap 0 supplies shared} $options]
     set lines [header $title [dict get $options corner] [dict get $options cards]]
-    lappend lines {*}[cell_lines] ".include [netlist ring]" {*}[supply_lines] \
-        "xbias vdda 0 ibias en nba pba nbb pbb run runb bias"
+    lappend lines {*}[cell_lines] ".include [netlist ring]" {*}[supply_lines]
+    set apart [expr {[dict get $options supplies] eq "apart"}]
+    if {!$apart} {
+        lappend lines "xbias vdda 0 ibias en nba pba nbb pbb run runb bias"
+    }
     set side [expr {sqrt([dict get $options line_cap] / 1.5e-3)}]
     foreach ring {a b} {
         set vdd vdda
-        if {[dict get $options supplies] eq "separate"} {
+        set run_pins "run runb"
+        if {$apart} {
+            # a whole bias of each ring's own: nothing but the solver joins them
+            set vdd vdd_$ring
+            set run_pins [expr {$ring eq "a" ? "run runb" : "run_b runb_b"}]
+            lappend lines "vdd_$ring vdd_${ring}_src 0 {vdd}" "rdd_$ring vdd_${ring}_src vdd_$ring 10" \
+                "cdd_$ring vdd_$ring 0 1n" "vref_$ring vref_$ring 0 1.2" "ibias_$ring vref_$ring ibias_$ring 300n" \
+                "rbias_$ring ibias_$ring 0 1g" "ven_$ring en_${ring}_src 0 pwl(0 0 10u 0 10.005u {vddl})" \
+                "ren_$ring en_${ring}_src en_$ring 10k" \
+                "xbias_$ring $vdd 0 ibias_$ring en_$ring nb$ring pb$ring nbx$ring pbx$ring $run_pins bias" \
+                "xwnbx$ring nbx$ring 0 cparasitic C=50f" "xwpbx$ring pbx$ring 0 cparasitic C=50f"
+        } elseif {[dict get $options supplies] eq "separate"} {
             set vdd vdd_$ring
             lappend lines "vdd_$ring vdd_${ring}_src 0 {vdd}" "rdd_$ring vdd_${ring}_src vdd_$ring 10" \
                 "cdd_$ring vdd_$ring 0 1n"
         } elseif {[dict get $options supplies] ne "shared"} {
-            error "supplies must be shared or separate, not \"[dict get $options supplies]\""
+            error "supplies must be shared, separate or apart, not \"[dict get $options supplies]\""
         }
         if {[dict get $options line_cap] > 0} {
             lappend lines [format "xcnb$ring nb$ring 0 cap_cmim w=%.4g l=%.4g m=1" $side $side] \
@@ -346,7 +360,7 @@ proc decks::pair {title options} {
             lappend lines "vhold_$ring hold_${ring}_src 0 0" "rhold_$ring hold_${ring}_src hold_$ring 10k" \
                 "vhold_${ring}b hold_${ring}b_src 0 {vdd}" "rhold_${ring}b hold_${ring}b_src hold_${ring}b 10k"
         } else {
-            set run "run runb"
+            set run $run_pins
         }
         lappend lines "xring_$ring $vdd 0 n1$ring tap$ring tapb$ring nb$ring pb$ring $run ring" \
             "c$ring n1$ring 0 [dict get $options c$ring]" \

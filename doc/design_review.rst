@@ -29,11 +29,10 @@ it. Where that test has not run yet, the table says so.
        its triode tail reads D 1.5 to 2.8 %FS high at ff, 0.9 V, 70 C.
      - high
      - k = 4 unit starvers a side in stage_load, as repeated instances.
-     - stage_load is built with k = 4. The DCO ring bench at the top codes
-       with b_out held high (make review-r1, at tt, ss and ff) is written. At
-       tt it stops at 2.05 ms, before the first full period, for the reason
-       in section 3, so no rail distance has been measured. The error rows
-       are pending for the same reason.
+     - stage_load is built with k = 6 (section 3, R1 again). The DCO ring
+       bench at the top codes is make review-r1 (review benches note). The
+       loop bench prints node 1's distance from its rail at every Cm change:
+       0.26 mV at tt on the kit's cards. The error rows stand on pending.
    * - R2
      - A ring-to-ring sigma(dVt) of 0.5 mV gives 0.6 %FS of ratio drift after
        trim at one sigma, and the budget passes 2 %.
@@ -48,10 +47,8 @@ it. Where that test has not run yet, the table says so.
      - high
      - Each ring takes NB and PB through its own 50 kOhm rhigh and local
        decoupling, bypassed by EN and a timer at start-up.
-     - Built in bias. The SCO-period bench (DCO stopped, b_out low,
-       alternating and high) and the lock-range bench of two free-running
-       rings are not written yet, because neither could complete before the
-       whole-macro stop is mended.
+     - Amended by R17 (section 3). make review-r3 runs both benches (review
+       benches note).
    * - R4
      - The error budget left out the trim count, the end on a Cm step and the
        Cm half LSB, and summed to 2.3 to 2.5 %FS.
@@ -73,72 +70,146 @@ it. Where that test has not run yet, the table says so.
      - medium
      - k = 4, and the corner benches print node 1's distance from its rail at
        each Cm change.
-     - k = 4 is built. The DCO ring bench prints node 1's distance from its
-       rail at the clock edge and before each edge, but has not completed a
-       period yet (see R1).
+     - k = 6 is built. The loop bench prints node 1's distance from its rail
+       at each Cm change (0.26 mV at tt, kit's cards), and the DCO ring bench
+       at the top codes at each corner.
    * - R7
      - The 8-bit Co bank had no code to spare past +2.7 sigma at ff and bcs.
      - medium
      - Co bank of 3.53 to 5.57 pF drawn, Cm bank of 2.14 to 2.90 pF.
-     - Banks built as stated. co_range and co_range_mismatch are pending until
-       the trim bench completes.
+     - Banks built as stated. The trim bench on the stand-in cards at tt gives
+       242 Co codes to spare. co_range stands on pending as a tool row.
    * - R8
      - Spare codes judged on the model can be none on transistors.
      - medium
      - The trim bench takes the spares from the die's own transistor
        characterisation.
-     - The trim bench fits the period model from two whole-macro runs of the
-       die and reads the spares from it. It does not complete yet.
+     - The trim bench fits the period model from two ring-only runs of the
+       die and reads the spares from it. It stops on the kit's cards and runs
+       on the stand-in cards.
    * - R9
      - At 3 CPU-minutes a point the sign-off run needs about 43 minutes on
        8 cores.
      - high
      - At most 2 CPU-minutes for one trimmed point, characterisation included.
-     - Not met yet: the whole macro runs at about 0.2 s of CPU per tap period
-       before it stops, and a trimmed point needs about 400 periods.
+     - Not met: see R11 and R19 in section 3.
 
-2. Cases from the second review
-===============================
+2. Second review, after the first cut
+=====================================
 
-The three cases below were found by reading the plan. All three concern the
-counter and the layout, which are not built yet, so each rule is written
-here for those parts and each case stands on the pending list.
+The first cut was read and run by hand, and the plan was fixed where the
+circuits showed it wrong. Cases S1 to S3 came from reading the plan. Every
+figure below is a schematic figure, and each names its cards.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 27 27
+   :widths: 6 34 8 26 26
 
-   * - Case
+   * - Ref
      - Failing case
-     - Rule for the part
-     - State
-   * - 1
-     - A conversion started at enable counts the cycles before lock, so COUNT
-       ends about 4.5 low at 6.5 pF and the budget passes 2 %FS.
-     - The counter discards 64 CLK cycles after each START before it sums
-       1024 bits. Its bench starts the model from enable and compares the
-       first count with a later one.
-     - Not built yet (counter on the pending list).
-   * - 2
-     - The two rings' starvers lie 260 um apart, so a 1 mV/mm gradient gives
-       0.26 mV between the rings, and about a tenth returns at 70 C.
-     - The SCO and DCO unit starvers and the mirror diodes are interleaved in
-       one common-centroid array per device type, with the ring parts and the
-       decoupling mirrored around them.
-     - Not built yet (grosc_core layout on the pending list).
-   * - 3
-     - START from the tag's logic is asynchronous to CLK (about 18 us), so a
-       short pulse starts no conversion and a long one can reach flip-flops
-       on different edges.
-     - START is a level held until DONE, passed through a two-flop
-       synchroniser on CLK. COUNT and DONE hold until START falls. The logic
-       bench drives START asynchronously.
-     - Not built yet (counter on the pending list).
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - The whole macro stops with "timestep too small" on the kit's cards.
+     - high
+     - Starved tap buffers, every ring node reset while RUN is low, the
+       timer ramp regenerated in starved Schmitt stages, and trtol 1 for the
+       whole-macro benches.
+     - make tool-stop (2 of 28 stops on the kit's cards, 0 on the stand-in
+       cards). With trtol 1 the loop bench runs at tt on the kit's cards
+       (0 late b_out changes). Runs at ss still stop, recorded in the note on
+       the whole-macro transient stop.
+   * - R11
+     - The whole macro costs about 3 CPU-s per DCO cycle.
+     - high
+     - Ring-only characterisation, a window from the detected lock, fewer
+       bank devices (98 to 25), integration settings chosen by duty error.
+     - Not met. Ring-only runs cost 2.6 CPU-s per cycle and the whole macro
+       with trtol 1 about 9 (loaded machine), against 1 (note on the
+       integration settings). On signoff/pending as cpu_budget.
+   * - R12
+     - 1.2 nF of MIM decoupling, 0.83 mm2.
+     - high
+     - 2 MOhm rhigh lines with the starvers' gates as the capacitance and no
+       MIM decoupling.
+     - The bias cell holds no decoupling (0 mm2). The line offsets from the
+       diodes at 0, 27 and 70 C are make review-bias (review benches note).
+   * - R13
+     - b_out changes away from the DCO edge.
+     - high
+     - A C2MOS flip-flop clocked from one local inverter pair, starved tap
+       buffers, trtol 1 against false latch jumps (note on the flip-flop
+       race).
+     - The loop bench counts late b_out changes: 0 at tt on the kit's cards
+       at both loads. With the default trtol the stand-in cards showed 74 in
+       one run, which the note on the flip-flop race explains.
+   * - R14
+     - Off bank plates dip to -84 mV.
+     - low
+     - Banks reworked, with leakage the cause (note on bank leakage).
+     - The bank bench (banks note). Off plates stay within 0.1 V of the rails
+       in steady running.
+   * - R15
+     - Long devices outside the cards' range.
+     - medium
+     - Stacks of in-range units.
+     - The DC comparison of the note on devices outside the model's range.
+   * - R16
+     - The level shifter's node reaches -0.33 V.
+     - low
+     - A ratioed latch with keepers.
+     - The level-shifter bench: 0.065 V worst over ten corners.
+   * - R17
+     - A 25 kOhm line resistor cannot isolate the rings.
+     - high
+     - 2 MOhm matched resistors. The bypass opens about 0.17 ms after RUN,
+       so the lines settle at their running average first.
+     - make review-r3. The lines' own kicks of 25 to 46 mV are recorded in the
+       note on bias line kicks and stand on pending.
+   * - R18
+     - A keeper to VDD steps node 1 by 0.35 V.
+     - high
+     - Floating off plates, no keeper.
+     - The bank bench. Cm's own step is 3.9 to 8.4 mV at ff and fs, 70 C,
+       and stands on pending.
+   * - R19
+     - 81 trimmed points at 6 CPU-min miss the 30-minute aim.
+     - medium
+     - Aim of 0.45 CPU-s a cycle and 2.5 CPU-min a point.
+     - Not met (R11). A trimmed point would cost about 200 s of ring-only
+       characterisation on the stand-in cards and about 290 cycles of the
+       whole macro at 9 CPU-s, about 47 CPU-min.
+   * - R20
+     - Counts cannot show the integration error.
+     - medium
+     - Duty from the measured periods against reltol 1e-5.
+     - make review-tran: reltol 1e-4 within 0.01 %FS (note on the
+       integration settings).
+   * - S1
+     - A conversion from enable counts the lock-in cycles.
+     - high
+     - The counter discards 64 CLK cycles after START.
+     - Not built yet (counter on pending).
+   * - S2
+     - Starvers mirrored side by side, not common-centroid.
+     - high
+     - One common-centroid array per device type.
+     - Not built yet (grosc_core layout on pending).
+   * - S3
+     - START is asynchronous to CLK.
+     - high
+     - START held until DONE, a two-flop synchroniser.
+     - Not built yet (counter on pending).
 
-3. State of the whole-macro runs
-================================
+3. Changes to the architecture
+==============================
 
-The whole-macro transient stops with "timestep too small" at the first tap
-edges, 1.3 to 2.6 ms after enable, so no bench that needs the locked loop has
-completed. The cause and the attempts are recorded in the note on the
-whole-macro timestep.
+The second repair changed the plan in four places, each measured in the notes
+it names. stage_load has k = 6 instead of 4, because with stacked starvers
+node 1 was still 2.7 mV off its rail at the clock edge (note on the core
+cells, section 3). The bias raises RUN from one Schmitt stage and opens the
+line bypass from a second one 0.17 ms later. The banks have no PMOS halves
+and no gating logic, because their switches never conduct with a PMOS and
+the code switches sit in series with one b_out switch (banks note). The
+loop bench runs with trtol 1.

@@ -34,3 +34,28 @@ The sign-off's default settings still stop on the kit's cards, so the rows that 
 ## 4. Corner runs
 
 `make loop-corners CARDS=kit OPTIONS=trtol=1` runs the loop deck at one load (benches/review/loop_load.sp) at tt, ss and ff and at 5.0 and 6.5 pF, mid codes, from enable.
+
+The runs are listed below, each from EN through RUN, lock and the measured window, schematic, mid codes (Co 256, Cm 64), 6.3 ms on the kit's cards and 7.0 ms on the stand-in cards. The duty is counted over DCO cycles from the 17th cycle, or from the lock if later, over 256 cycles, or over what the run holds where it is shorter (marked). Late changes count b_out changes more than 100 ns after the latest rising DCO tap edge over the whole run, and the rail distance is node 1's at the Cm changes of the window. The CPU is ngspice's transient analysis time on a machine loaded with eight to twelve runs.
+
+| Corner | Load | Cards, trtol | Result | Cycles | Lock | Duty | Late changes | Rail | Core power | CPU per cycle |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1.0 V 27 C | 5.0 pF | kit, 1 | ran | 281 | 1 | 0.180 | 0 | 0.26 mV | 1.53 uW | 9.1 s |
+| tt 1.0 V 27 C | 6.5 pF | kit, 1 | ran | 268 | 19 | 0.793 (cycles 13 to 268) | 0 | 0.26 mV | 1.59 uW | 9.0 s |
+| tt 1.0 V 27 C | 6.5 pF | stand-in, 7 | ran | 308 | 1 | 0.727 | 74 | 995 mV | 1.80 uW | 5.8 s |
+| tt 1.0 V 27 C | 5.0 pF | stand-in, 7 | stopped at 0.930 ms, node en | | | | | | | |
+| ss 0.9 V 0 C | 5.0 pF | kit, 1 | stopped at 0.3385 ms, sensor ESD diode | | | | | | | |
+| ss 0.9 V 0 C | 6.5 pF | kit, 1 | stopped at 0.3385 ms, sensor ESD diode | | | | | | | |
+| ss 0.9 V 0 C | 5.0 pF | stand-in, 7 | stopped at 0.794 ms, node ibias | | | | | | | |
+| ss 0.9 V 0 C | 6.5 pF | stand-in, 7 | stopped at 2.33 ms, node en | | | | | | | |
+| ss 0.9 V 0 C | 5.0 pF | stand-in, 1 | ran, b_out held low | 351 | none | 0.000 | 0 | | 1.23 uW | |
+| ss 0.9 V 0 C | 6.5 pF | stand-in, 1 | ran | 336 | 1 | 0.543 | 0 | 0.18 mV | 1.31 uW | 8.6 s |
+| ff 1.1 V 70 C | 5.0 pF | kit, 1 | ran | 199 | 1 | 0.404 (183 cycles) | 0 | | 1.81 uW | |
+| ff 1.1 V 70 C | 6.5 pF | kit, 1 | ran, b_out mostly high | 191 | none | 0.971 (175 cycles) | 0 | | 1.84 uW | |
+| ff 1.1 V 70 C | 5.0 pF | stand-in, 7 | stopped at 2.62 ms, node en | | | | | | | |
+| ff 1.1 V 70 C | 6.5 pF | stand-in, 7 | stopped at 1.70 ms, node en | | | | | | | |
+| ff 1.1 V 70 C | 5.0 pF | stand-in, 1 | ran | 277 | 1 | 0.398 | 0 | 1.04 mV | 2.37 uW | 9.0 s |
+| ff 1.1 V 70 C | 6.5 pF | stand-in, 1 | ran, b_out mostly high | 265 | none | 0.960 (249 cycles) | 0 | | 2.40 uW | |
+
+With mid codes the loop leaves its range at ss and 5.0 pF and at ff and 6.5 pF, since the banks follow the capacitor corner and the sensor does not. Those runs hold b_out at one value, as an untrimmed converter must. The trimmed runs are not made yet. At tt on the kit's cards the span is 0.613 and the core power at most 1.59 uW, which the loop bench confirms in the sign-off. The stand-in run with the default trtol shows 74 late b_out changes and a Cm change with node 1 at 1 V, the false latch jumps of the note on the flip-flop race, while every run with trtol 1 on either card set shows none. At ff the kit's cards give a mean DCO period of 31 us against 22 us on the stand-in cards, so the gate current through the 2 MOhm lines lowers the ring current by about a third at 70 C, an error of the stand-in far beyond its tt bound.
+
+The first stand-in runs with the default trtol were made before the runner named its deck log run.log and before the decks printed 15 digits, so their figures above come from their own logs and records with repeated time points merged. At ss the kit's cards stop even with trtol 1, so the ss figures come from the stand-in cards with trtol 1.
