@@ -31,10 +31,14 @@ set count_long 130
 # Part c runs the 2 fF pair of part b as long, with MIM on every line, with
 # each ring on a supply source of its own, and with each ring on a bias and
 # supply of its own, where only the solver's shared time steps join the
-# rings, to tell the coupling paths apart. The MIM slows the bias's start, and RUN then rises
+# rings, to tell the coupling paths apart; the last two again at reltol
+# 1e-5, to see how much of the pull the integration makes. The MIM slows the bias's start, and RUN then rises
 # about 0.73 ms after enable.
 set line_mim 100e-12
-array set run_by [list c_mim 0.8e-3 c_supplies [dict get $corner run_by] c_apart [dict get $corner run_by]]
+array set run_by [list c_mim 0.8e-3]
+foreach name {c_supplies c_apart c_fine c_apart_fine} {
+    set run_by($name) [dict get $corner run_by]
+}
 set period   24e-6
 set limit_a  2e-9
 
@@ -126,7 +130,7 @@ foreach cards $card_sets {
     }
     if {"c" in $parts} {
         foreach {name extra} [list c_mim [dict create line_cap $line_mim stop $stop_mim] c_supplies {supplies separate} \
-            c_apart {supplies apart}] {
+            c_apart {supplies apart} c_fine {reltol 1e-5} c_apart_fine {supplies apart reltol 1e-5}] {
             lappend first [pair_job $cards $name [dict merge [dict create stop $stop_long ca $load \
                 cb [expr {$load + 2e-15}]] $extra]]
         }
@@ -322,11 +326,12 @@ if {"c" in $parts} {
     puts [format "Part c: the 2 fF pair of part b over %d periods, with %.0f pF of MIM on every line, with each" \
         $count_long [expr {$line_mim * 1e12}]]
     puts "ring on a supply source of its own through 10 Ohm with 1 nF, and with each ring on a bias and supply"
-    puts "of its own."
+    puts "of its own; the shared pair and the pair apart also at reltol 1e-5."
     puts [format "%-15s %-24s %12s %15s   %s" cards case "beat ns/cyc" "phase at start" \
         "beat over each third of the window, ns/cyc (phase at its start, ns)"]
     foreach cards $card_sets {
-        foreach name {c_mim c_supplies c_apart} label {"MIM on the lines" "supplies apart" "biases apart"} {
+        foreach name {c_mim c_supplies c_apart c_fine c_apart_fine} \
+            label {"MIM on the lines" "supplies apart" "biases apart" "reltol 1e-5" "biases apart, reltol 1e-5"} {
             set key ${cards}_$name
             if {[dict get $results $key status] ne "ok"} {
                 lassign [dict get $results $key stop] time element

@@ -79,7 +79,7 @@ proc decks::label {cards} {
 # Deck pieces
 # --------------------------------------------------------------------------
 
-proc decks::header {title corner cards} {
+proc decks::header {title corner cards {reltol 1e-4}} {
     set folder [expr {$cards eq "standin" ? [standin_folder] : [kit_folder]}]
     label $cards
     return [list "* $title" \
@@ -87,7 +87,7 @@ proc decks::header {title corner cards} {
         ".lib [file join $folder cornerRES.lib] res_[dict get $corner res]" \
         ".lib [file join $folder cornerCAP.lib] cap_[dict get $corner cap]" \
         ".lib [file join $folder cornerDIO.lib] dio_[dict get $corner mos]" \
-        ".option reltol=1e-4 method=gear" \
+        ".option reltol=$reltol method=gear" \
         ".temp [dict get $corner temp]" \
         ".param vdd = [dict get $corner vdd]" \
         ".param vddl = [dict get $corner vddl]"]
@@ -321,10 +321,10 @@ proc decks::core {title options} {
 # OPTIONS: corner, cards, ca, cb (farads), hold_a and hold_b (1 keeps that
 # ring in reset), line_cap (MIM added on every line, farads), supplies
 # (shared, separate for a source of each ring's own, or apart for a whole
-# bias and supply of each ring's own), stop, vectors, file.
+# bias and supply of each ring's own), reltol, stop, vectors, file.
 proc decks::pair {title options} {
-    set options [dict merge {hold_a 0 hold_b 0 line_cap 0 supplies shared} $options]
-    set lines [header $title [dict get $options corner] [dict get $options cards]]
+    set options [dict merge {hold_a 0 hold_b 0 line_cap 0 supplies shared reltol 1e-4} $options]
+    set lines [header $title [dict get $options corner] [dict get $options cards] [dict get $options reltol]]
     lappend lines {*}[cell_lines] ".include [netlist ring]" {*}[supply_lines]
     set apart [expr {[dict get $options supplies] eq "apart"}]
     if {!$apart} {

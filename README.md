@@ -35,13 +35,31 @@ cards (the kit's cards with the gate current off, doc/standin.md). The rows
 of the specification that are not met stand on signoff/pending with their
 reasons.
 
-RESULTS_TABLE
+| Figure | Value | Row | Source | Run |
+|---|---|---|---|---|
+| Sensor at 10 and 90 %RH | 5.000 and 6.500 pF | sensor scaling | bench model | tests/sensor_check.sh, tt |
+| Span, mid codes | 0.613 (0.180 to 0.793) | function_typical 0.5 to 0.7 | schematic, kit's cards, trtol 1 | make loop-corners CARDS=kit, tt, run by hand; the loop bench in the sign-off |
+| Core power, VDDA and VDDL | 1.59 uW at most | power 1.8 uW, stretch 1.2 uW | schematic, kit's cards, trtol 1 | as above |
+| b_out changes away from the DCO edge | 0 | R13 | schematic, kit's cards, trtol 1 | as above, both loads |
+| Node 1 off its rail at a Cm change | 0.26 mV | R1, R6: 2 mV | schematic, kit's cards, trtol 1 | as above |
+| Lock from enable, mid codes | cycle 1 and 19 | startup 64 (trimmed) | schematic, kit's cards, trtol 1 | as above, 5.0 and 6.5 pF |
+| Mean DCO period at 6.5 pF, mid codes | 22.6 us (23.2 ms a conversion) | conversion_time 50 ms (trimmed) | schematic, kit's cards, trtol 1 | as above |
+| Offset before trim at 5.0 pF | -2.43 %FS | offset, reported | schematic, stand-in cards | make standin BENCH=trim CORNER=tt |
+| Co and Cm codes to spare | 242 and 56 | co_range, cm_range 1 | schematic, stand-in cards | as above |
+| Whole macro at ss and ff, both loads | ran, 0 late b_out changes | R10 | schematic, stand-in cards, trtol 1 | doc/whole_macro_timestep.md section 4 |
+| Duty error of reltol 1e-4 against 1e-5 | 0.0099 %FS | R20: 0.08 %FS | schematic, stand-in cards | make review-tran |
+| Bias decoupling | 0 mm2 | 0.02 mm2 | schematic | cells/bias.sch |
+| Flip-flop clock to Q, ss 0.9 V 0 C | 3.5 ns (2 ns edges) | dff budget 1 us | schematic, kit's cards | benches/cells/dff_tb.sp |
+| Level shifter node beyond the rails | 0.065 V at worst | lshift 0.1 V | schematic, kit's cards | benches/cells/lshift_tb.sp, ten corners |
+| Co and Cm carry error, ten corners | 0.46 and 0.19 LSB at worst | banks | schematic, kit's cards | benches/cells/bank_tb.sp |
+| Kit's flip-flop stops under slow edges | 2 of 28 (stand-in 0 of 28) | tool rows' case | schematic | make tool-stop |
 
 ## 3. Use
 
 The first command runs the macro at the typical corner at 50 %RH with mid
-codes, on the kit's cards with trtol 1 (section 4), and prints the duty and
-the reading. The second runs the tests.
+codes and prints the duty and the reading. It runs on the stand-in cards with
+trtol 1, because the kit's cards stopped it at 4.78 ms even with trtol 1, and
+every figure it prints says so. The second runs the tests.
 
     make reading
     make test
