@@ -55,8 +55,10 @@ clean:
 	rm -rf build
 
 # Review benches, too long for CI; their results are recorded in doc/.
-# Each runs two ngspice at a time and falls back to the stand-in cards in
-# STANDIN_CARDS for a run that stops on the kit's cards.
+# Each copies the netlists at its start (REVIEW_NETLIST names an earlier
+# copy to run instead), runs REVIEW_JOBS ngspice at a time (2 unless set)
+# and builds the stand-in cards in STANDIN_CARDS, so two benches at once
+# need two STANDIN_CARDS folders.
 .PHONY: review-r3 review-bias standin-bound review-tran
 
 review-r1: netlist

@@ -39,20 +39,6 @@ proc macro::run {folder name deck} {
     set cpu [expr {$cpu + [tcl::mathop::+ {*}[read [set handle [open $times]]]]}][close $handle]
 }
 
-# The kit's model sections of a hand-run deck at CORNER (tt, ss or ff),
-# for decks run outside the sign-off, which supplies its own header.
-proc macro::kit_models {corner} {
-    global env
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    array set caps {tt typ ss wcs ff bcs}
-    return [list \
-        ".lib [file join $models cornerMOSlv.lib] mos_$corner" \
-        ".lib [file join $models cornerRES.lib] res_$caps($corner)" \
-        ".lib [file join $models cornerCAP.lib] cap_$caps($corner)" \
-        ".lib [file join $models cornerDIO.lib] dio_$corner" \
-        ".option reltol=1e-4 method=gear"]
-}
-
 # --------------------------------------------------------------------------
 # One ngspice session
 # --------------------------------------------------------------------------

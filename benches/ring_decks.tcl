@@ -6,6 +6,10 @@ namespace eval decks {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable cells {stage stage_load bias cobank cmbank tapbuf}
     variable parallel 2
+
+    # trtol 1 carries the kit's cards past RUN where the default of 7 stops
+    # them, at about five times the time points.
+    variable trtol 1
     variable standin_ready 0
     variable snapshot ""
 
@@ -21,6 +25,14 @@ namespace eval decks {
 }
 source [file join $decks::root tcl review.tcl]
 source [file join $decks::root tcl standin.tcl]
+
+# REVIEW_JOBS and REVIEW_TRTOL replace the defaults above
+if {[info exists env(REVIEW_JOBS)] && [string is integer -strict $env(REVIEW_JOBS)] && $env(REVIEW_JOBS) >= 1} {
+    set decks::parallel $env(REVIEW_JOBS)
+}
+if {[info exists env(REVIEW_TRTOL)] && $env(REVIEW_TRTOL) ne ""} {
+    set decks::trtol [measure::number $env(REVIEW_TRTOL) REVIEW_TRTOL]
+}
 
 # --------------------------------------------------------------------------
 # Corners and cards
@@ -80,6 +92,7 @@ proc decks::label {cards} {
 # --------------------------------------------------------------------------
 
 proc decks::header {title corner cards {reltol 1e-4}} {
+    variable trtol
     set folder [expr {$cards eq "standin" ? [standin_folder] : [kit_folder]}]
     label $cards
     return [list "* $title" \
@@ -87,7 +100,7 @@ proc decks::header {title corner cards {reltol 1e-4}} {
         ".lib [file join $folder cornerRES.lib] res_[dict get $corner res]" \
         ".lib [file join $folder cornerCAP.lib] cap_[dict get $corner cap]" \
         ".lib [file join $folder cornerDIO.lib] dio_[dict get $corner mos]" \
-        ".option reltol=$reltol method=gear" \
+        ".option reltol=$reltol method=gear trtol=$trtol" \
         ".temp [dict get $corner temp]" \
         ".param vdd = [dict get $corner vdd]" \
         ".param vddl = [dict get $corner vddl]"]
