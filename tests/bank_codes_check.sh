@@ -9,7 +9,7 @@ log=build/tests/bank_codes.log
 ngspice -b benches/cells/bank_tb.sp > "$log" 2>&1 || { echo "bank bench failed, see $log"; exit 1; }
 
 for name in codes_pass plates_pass; do
-    line=$(grep "^$name = " "$log" || true)
+    line=$(grep -a "^$name = " "$log" || true)
     [ -n "$line" ] || { echo "no $name in $log"; exit 1; }
     echo "$line"
     [ "$line" = "$name = 1" ] || exit 1
