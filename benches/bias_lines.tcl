@@ -55,7 +55,8 @@ proc line_mean {table values tap vdd t0} {
 }
 
 puts ""
-puts "Schematic on the kit's gate current, grosc_core at tt and 1.0 V, codes 256 and 64, b_out held low,"
+puts "Schematic on the kit's gate current, gear, reltol 1e-4, trtol $decks::trtol, grosc_core at tt and 1.0 V,"
+puts "codes 256 and 64, b_out held low,"
 puts [format "SCO at 5.75 pF. Means over %d whole cycles of each line's own ring from %.0f us after RUN;" $count [expr {$settle * 1e6}]]
 puts "the drift is the change from the 4 cycles before. Offsets are line minus diode, in mV."
 puts ""

@@ -4,7 +4,7 @@
 
 source [file join [file dirname [file normalize [info script]]] ring_decks.tcl]
 
-set parts  [expr {[llength $argv] ? $argv : {a b}}]
+set parts  [expr {[llength $argv] ? $argv : {a b c}}]
 set folder [file join $decks::root build review r3]
 decks::take_snapshot [file join $folder netlist]
 set corner [decks::corner tt]
@@ -15,7 +15,7 @@ set slope_step 40e-15
 
 # Part a compares the SCO in steady state. A DCO that starts at RUN pulls
 # the shared diode while its lines settle, which moves the SCO's period by
-# some 200 ns at first and decays with a time constant of about 230 us, so
+# some 200 ns at first and decays over a few hundred microseconds, so
 # the window opens 1.2 ms after RUN. It spans one beat of the SCO against
 # the DCO with b_out low, about 17 SCO periods, so that every phase of the
 # DCO's kicks is met. Part b starts both rings together, so their common
@@ -27,30 +27,28 @@ set count_a  17
 set start_b  100e-6
 set count_b  36
 set count_long 130
-
-# Part c runs the 2 fF pair of part b as long, with MIM on every line, with
-# each ring on a supply source of its own, and with each ring on a bias and
-# supply of its own, where only the solver's shared time steps join the
-# rings, to tell the coupling paths apart; the last two again at reltol
-# 1e-5, to see how much of the pull the integration makes. The MIM slows the bias's start, and RUN then rises
-# about 0.73 ms after enable.
-set line_mim 100e-12
-array set run_by [list c_mim 0.8e-3]
-foreach name {c_supplies c_apart c_fine c_apart_fine} {
-    set run_by($name) [dict get $corner run_by]
-}
 set period   24e-6
 set limit_a  2e-9
+
+# Part c runs the long 2 fF pair of part b again with each ring on a bias
+# and supply of its own, so that only the solver's shared time steps join
+# the rings. What the shared pair drifts less than this one is what the
+# bias carries between the rings.
 
 # The 2 fF pair must drift at the rate of the rings' own slope within
 # 0.2 ns a cycle plus 10 %.
 set floor_b 0.2e-9
 set share_b 0.10
 
-# Every case runs on both card sets: a comparison holds only within one,
-# because the stand-in periods differ from the kit's by a tenth or more.
-set card_sets {kit standin}
-decks::prepare_standin [file join $folder standin]
+# A comparison holds only within one card set, because the stand-in periods
+# differ from the kit's by a tenth or more. REVIEW_CARDS names the sets.
+set card_sets {kit}
+if {[info exists env(REVIEW_CARDS)] && $env(REVIEW_CARDS) ne ""} {
+    set card_sets $env(REVIEW_CARDS)
+}
+if {"standin" in $card_sets} {
+    decks::prepare_standin [file join $folder standin]
+}
 
 proc core_job {cards name options} {
     global folder corner
@@ -87,10 +85,10 @@ proc ran {results names} {
     return 1
 }
 
-proc edges_after_run {results name vector offset {bound {}}} {
+proc edges_after_run {results name vector offset} {
     global corner vdd
     set table [measure::read_table [dict get $results $name file]]
-    set run [decks::run_time $table [expr {$bound eq "" ? $corner : [dict merge $corner [list run_by $bound]]}]]
+    set run [decks::run_time $table $corner]
     return [list [decks::edges $table $vector $vdd] [expr {$run + $offset}]]
 }
 
@@ -108,7 +106,6 @@ set stop_a [expr {[dict get $corner run_by] + $start_a + ($count_a + 2) * $perio
 set common_a [dict create sco $load stop $stop_a vectors {v(stap) v(dtap) v(run)}]
 set stop_b [expr {[dict get $corner run_by] + $start_b + ($count_b + 2) * $period}]
 set stop_long [expr {[dict get $corner run_by] + $start_b + ($count_long + 2) * $period}]
-set stop_mim  [expr {$run_by(c_mim) + $start_b + ($count_long + 2) * $period}]
 foreach cards $card_sets {
     if {"a" in $parts} {
         lappend first [core_job $cards a_low  [dict merge $common_a {bout low}]] \
@@ -129,10 +126,10 @@ foreach cards $card_sets {
         lappend first [pair_job $cards b_pair_2f_long [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}]]]
     }
     if {"c" in $parts} {
-        foreach {name extra} [list c_mim [dict create line_cap $line_mim stop $stop_mim] c_supplies {supplies separate} \
-            c_apart {supplies apart} c_fine {reltol 1e-5} c_apart_fine {supplies apart reltol 1e-5}] {
-            lappend first [pair_job $cards $name [dict merge [dict create stop $stop_long ca $load \
-                cb [expr {$load + 2e-15}]] $extra]]
+        lappend first [pair_job $cards c_apart [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}] \
+            supplies apart]]
+        if {"b" ni $parts} {
+            lappend first [pair_job $cards b_pair_2f_long [dict create stop $stop_long ca $load cb [expr {$load + 2e-15}]]]
         }
     }
 }
@@ -163,7 +160,7 @@ if {"a" in $parts} {
 }
 
 puts ""
-puts "Schematic at tt, 1.0 V, 27 C, gear, reltol 1e-4."
+puts "Schematic at tt, 1.0 V, 27 C, gear, reltol 1e-4, trtol $decks::trtol."
 
 # --------------------------------------------------------------------------
 # Part a: SCO period against the DCO's state
@@ -318,28 +315,26 @@ if {"b" in $parts} {
     }
 }
 # --------------------------------------------------------------------------
-# Part c: the 2 fF pair with the lines decoupled or the supplies apart
+# Part c: the 2 fF pair with the biases apart
 # --------------------------------------------------------------------------
 
 if {"c" in $parts} {
     puts ""
-    puts [format "Part c: the 2 fF pair of part b over %d periods, with %.0f pF of MIM on every line, with each" \
-        $count_long [expr {$line_mim * 1e12}]]
-    puts "ring on a supply source of its own through 10 Ohm with 1 nF, and with each ring on a bias and supply"
-    puts "of its own; the shared pair and the pair apart also at reltol 1e-5."
-    puts [format "%-15s %-24s %12s %15s   %s" cards case "beat ns/cyc" "phase at start" \
+    puts [format "Part c: the 2 fF pair over %d periods from %.0f us after RUN, on the shared bias and with each ring" \
+        $count_long [expr {$start_b * 1e6}]]
+    puts "on a bias and supply of its own."
+    puts [format "%-15s %-14s %12s %15s   %s" cards case "beat ns/cyc" "phase at start" \
         "beat over each third of the window, ns/cyc (phase at its start, ns)"]
     foreach cards $card_sets {
-        foreach name {c_mim c_supplies c_apart c_fine c_apart_fine} \
-            label {"MIM on the lines" "supplies apart" "biases apart" "reltol 1e-5" "biases apart, reltol 1e-5"} {
+        foreach name {b_pair_2f_long c_apart} label {"shared bias" "biases apart"} {
             set key ${cards}_$name
             if {[dict get $results $key status] ne "ok"} {
                 lassign [dict get $results $key stop] time element
-                puts [format "%-15s %-24s stopped at %.2f us, %s" [decks::label $cards] $label [expr {$time * 1e6}] $element]
+                puts [format "%-15s %-14s stopped at %.2f us, %s" [decks::label $cards] $label [expr {$time * 1e6}] $element]
                 continue
             }
-            lassign [edges_after_run $results $key v(tapa) $start_b $run_by($name)] edges_a t0
-            lassign [edges_after_run $results $key v(tapb) $start_b $run_by($name)] edges_b
+            lassign [edges_after_run $results $key v(tapa) $start_b] edges_a t0
+            lassign [edges_after_run $results $key v(tapb) $start_b] edges_b
             set phases [review::phases $edges_a $edges_b $t0 $count_long]
             set window [review::edge_window $edges_a $t0 $count_long]
             set third [expr {$count_long / 3}]
@@ -349,7 +344,7 @@ if {"c" in $parts} {
                     [expr {[review::beat $edges_a $edges_b [lindex $window [expr {$k * $third}]] $third] * 1e9}] \
                     [expr {[lindex $phases [expr {$k * $third}]] * 1e9}]]
             }
-            puts [format "%-15s %-24s %12.3f %12.2f ns   %s" [decks::label $cards] $label \
+            puts [format "%-15s %-14s %12.3f %12.2f ns   %s" [decks::label $cards] $label \
                 [expr {[review::beat $edges_a $edges_b $t0 $count_long] * 1e9}] [expr {[lindex $phases 0] * 1e9}] \
                 [join $thirds ", "]]
         }

@@ -100,7 +100,7 @@ if {![llength $compared]} {
 }
 
 puts ""
-puts "Schematic, grosc_core at tt, 1.0 V, 27 C, codes 256 and 64, gear, reltol 1e-4. Means over $count"
+puts "Schematic, grosc_core at tt, 1.0 V, 27 C, codes 256 and 64, gear, reltol 1e-4, trtol $decks::trtol. Means over $count"
 puts [format "whole cycles of each line's own ring from %.0f us after RUN. Offsets are line minus diode." [expr {$settle * 1e6}]]
 puts ""
 puts [format "%-28s %14s %14s %14s" figure "kit cards" "stand-in cards" difference]

@@ -38,7 +38,7 @@ reasons.
 | Figure | Value | Row | Source | Run |
 |---|---|---|---|---|
 | Sensor at 10 and 90 %RH | 5.000 and 6.500 pF | sensor scaling | bench model | tests/sensor_check.sh, tt |
-| Span, mid codes | 0.613 (0.180 to 0.793) | function_typical 0.5 to 0.7 | schematic, kit's cards, trtol 1 | make loop-corners CARDS=kit, tt, run by hand; the loop bench in the sign-off |
+| Span, mid codes | 0.613 (0.180 to 0.793) | function_typical 0.5 to 0.7 | schematic, kit's cards, trtol 1 | make loop-corners CARDS=kit, tt, run by hand |
 | Core power, VDDA and VDDL | 1.59 uW at most | power 1.8 uW, stretch 1.2 uW | schematic, kit's cards, trtol 1 | as above |
 | b_out changes away from the DCO edge | 0 | R13 | schematic, kit's cards, trtol 1 | as above, both loads |
 | Node 1 off its rail at a Cm change | 0.26 mV | R1, R6: 2 mV | schematic, kit's cards, trtol 1 | as above |
@@ -53,6 +53,7 @@ reasons.
 | Level shifter node beyond the rails | 0.065 V at worst | lshift 0.1 V | schematic, kit's cards | benches/cells/lshift_tb.sp, ten corners |
 | Co and Cm carry error, ten corners | 0.46 and 0.19 LSB at worst | banks | schematic, kit's cards | benches/cells/bank_tb.sp |
 | Kit's flip-flop stops under slow edges | 2 of 28 (stand-in 0 of 28) | tool rows' case | schematic | make tool-stop |
+| Reading at 50 %RH, mid codes | duty 0.449, 5.62 pF | none (untrimmed) | schematic, stand-in cards, trtol 1 | make reading |
 
 ## 3. Use
 
@@ -91,4 +92,11 @@ CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
 prints signoff/pending. Its wall time and the CPU of the runs are recorded
 below from the runs that made them.
 
-CPU_TABLE
+The CPU figures below come from ngspice's transient analysis time of the named runs, on this machine while eight to twelve runs shared its eight cores.
+
+| Run | Figure | Source |
+|---|---|---|
+| CI on a clean clone, up to the loop bench | tests, 23 trim and 91 trimmed points and the loop bench's 5.0 pF run in about 55 minutes; the 6.5 pF run, about as long again, had not ended when the record was taken | 8 cores |
+| whole macro, trtol 1, per DCO cycle | 9.1 s (aim 0.45 s, ceiling 1 s) | kit's cards, tt, 5.0 pF, make loop-corners CARDS=kit |
+| ring-only characterisation of one trim point | 208 s | stand-in cards, tt, make standin BENCH=trim |
+| one trimmed point, estimated from the two above | about 47 CPU-minutes (aim 2.5, ceiling 6) | doc/tran_step.md section 6 |

@@ -95,7 +95,11 @@ counting all 51 DCO cycles of the 1.2 ms run. That is above both the aim of
 sets in section 3 (CPU), so the integration setting alone does not meet
 that budget.
 
-## 6. History
+## 6. Truncation-error tolerance of the whole-macro runs
+
+The comparison above keeps ngspice's default trtol of 7. The whole macro on the kit's cards stops near RUN at trtol 7, 3, 2 and 1.5 (0.2148 to 0.2157 ms, hand runs at tt, 5.0 pF, final cells) and runs with trtol 1 (note on the whole-macro transient stop). With the default trtol the stand-in cards also gave 74 false b_out changes in a run at tt and 6.5 pF, the latch jumps of the note on the flip-flop race, and none with trtol 1. The loop bench therefore runs with trtol 1. Its duty error against a tighter reference was not measured. A whole-macro run with trtol 1 costs about 9 CPU-seconds per DCO cycle on a machine loaded with eight to twelve runs (kit's cards, tt, 281 cycles in 2568 s), and a trimmed point at that cost would take about 200 s of ring-only characterisation (stand-in cards, default trtol) and about 43 CPU-minutes of whole-macro run, against the aim of 2.5 and the ceiling of 6 CPU-minutes.
+
+## 7. History
 
 The first loop deck ran `tran 100n`, which capped the step at 100 ns and
 took about 29 000 time points and 156 s of CPU for 3 ms of one ring with
