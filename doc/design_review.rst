@@ -117,9 +117,10 @@ figure below is a schematic figure, and each names its cards.
        timer ramp regenerated in starved Schmitt stages, and trtol 1 for the
        whole-macro benches.
      - make tool-stop (2 of 28 stops on the kit's cards, 0 on the stand-in
-       cards). With trtol 1 the loop bench runs at tt on the kit's cards
-       (0 late b_out changes). Runs at ss still stop, recorded in the note on
-       the whole-macro transient stop.
+       cards). With trtol 1 the loop deck ran at tt at each load on the
+       kit's cards (0 late b_out changes), but the sign-off's two-load run
+       stopped at 6.351 ms, and runs at ss stop. All are recorded in the note
+       on the whole-macro transient stop.
    * - R11
      - The whole macro costs about 3 CPU-s per DCO cycle.
      - high

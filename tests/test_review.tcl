@@ -222,3 +222,19 @@ expect_error review_split_core_no_dco {
     set decks::snapshot [case_file review_core_no_dco]
     decks::split_core
 } {*found xdco 0 times*}
+
+check review_corner_override {
+    set corner [decks::corner ss [dict create temp 70]]
+    equal [dict get $corner mos] ss
+    equal [dict get $corner cap] wcs
+    equal [dict get $corner temp] 70
+    equal [dict get $corner vdd] 0.9
+}
+
+expect_error review_corner_unknown {
+    decks::corner fs
+} {*unknown corner*}
+
+expect_error review_cards_unknown {
+    decks::label kits
+} {*kit or standin*}

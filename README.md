@@ -83,10 +83,12 @@ failed stands on signoff/pending.
 
 ngspice 45 with the kit's PSP cards stops with "Timestep too small" in the
 whole macro with its default truncation-error setting (trtol 7). With trtol 1
-the kit's cards carry the macro at tt, at about five times the time points,
-so the loop bench runs with trtol 1 and the ring-only and trimmed benches,
-whose many points CI could not hold at that cost, keep the default and stand
-on signoff/pending as tool rows (doc/whole_macro_timestep.md).
+the kit's cards carried the macro at tt at one load, at about five times the
+time points, so the loop bench runs with trtol 1. In the sign-off its 6.5 pF
+run still stopped at 6.351 ms, so function_typical and power stand on
+signoff/pending as tool rows with the one-load figures. The ring-only and
+trimmed benches, whose many points CI could not hold at that cost, keep the
+default and stand there as tool rows too (doc/whole_macro_timestep.md).
 
 CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
 prints signoff/pending. Its wall time and the CPU of the runs are recorded
@@ -96,7 +98,7 @@ The CPU figures below come from ngspice's transient analysis time of the named r
 
 | Run | Figure | Source |
 |---|---|---|
-| CI on a clean clone, up to the loop bench | tests, 23 trim and 91 trimmed points and the loop bench's 5.0 pF run in about 55 minutes; the 6.5 pF run, about as long again, had not ended when the record was taken | 8 cores |
+| whole CI run, clean clone, before the loop rows went on pending | 78 minutes wall, the sign-off's spec check 4521 s; its loop bench stopped at 6.351 ms in the 6.5 pF run | 8 cores, shared with other runs |
 | whole macro, trtol 1, per DCO cycle | 9.1 s (aim 0.45 s, ceiling 1 s) | kit's cards, tt, 5.0 pF, make loop-corners CARDS=kit |
 | ring-only characterisation of one trim point | 208 s | stand-in cards, tt, make standin BENCH=trim |
 | one trimmed point, estimated from the two above | about 47 CPU-minutes (aim 2.5, ceiling 6) | doc/tran_step.md section 6 |

@@ -56,6 +56,6 @@ The runs are listed below, each from EN through RUN, lock and the measured windo
 | ff 1.1 V 70 C | 5.0 pF | stand-in, 1 | ran | 277 | 1 | 0.398 | 0 | 1.04 mV | 2.37 uW | 9.0 s |
 | ff 1.1 V 70 C | 6.5 pF | stand-in, 1 | ran, b_out mostly high | 265 | none | 0.960 (249 cycles) | 0 | | 2.40 uW | |
 
-With mid codes the loop leaves its range at ss and 5.0 pF and at ff and 6.5 pF, since the banks follow the capacitor corner and the sensor does not. Those runs hold b_out at one value, as an untrimmed converter must. The trimmed runs are not made yet. At tt on the kit's cards the span is 0.613 and the core power at most 1.59 uW. The sign-off's loop bench runs the same deck with both loads in one session. The stand-in run with the default trtol shows 74 late b_out changes and a Cm change with node 1 at 1 V, the false latch jumps of the note on the flip-flop race, while every run with trtol 1 on either card set shows none. At ff the kit's cards give a mean DCO period of 31 us against 22 us on the stand-in cards, so the gate current through the 2 MOhm lines lowers the ring current by about a third at 70 C, an error of the stand-in far beyond its tt bound.
+With mid codes the loop leaves its range at ss and 5.0 pF and at ff and 6.5 pF, since the banks follow the capacitor corner and the sensor does not. Those runs hold b_out at one value, as an untrimmed converter must. The trimmed runs are not made yet. At tt on the kit's cards the span is 0.613 and the core power at most 1.59 uW. The sign-off's loop bench, which runs both loads in one session with stops of 6.4 and 7.0 ms, went through its 5.0 pF run and stopped at 6.351 ms in its 6.5 pF run (node en), in a CI run on a clean clone. The stand-in run with the default trtol shows 74 late b_out changes and a Cm change with node 1 at 1 V, the false latch jumps of the note on the flip-flop race, while every run with trtol 1 on either card set shows none. At ff the kit's cards give a mean DCO period of 31 us against 22 us on the stand-in cards, so the gate current through the 2 MOhm lines lowers the ring current by about a third at 70 C, an error of the stand-in far beyond its tt bound.
 
 The first stand-in runs with the default trtol were made before the runner named its deck log run.log and before the decks printed 15 digits, so their figures above come from their own logs and records with repeated time points merged. At ss the kit's cards stop even with trtol 1, so the ss figures come from the stand-in cards with trtol 1.
