@@ -19,9 +19,9 @@ set slope_step 40e-15
 # the window opens 1.2 ms after RUN. It spans one beat of the SCO against
 # the DCO with b_out low, about 17 SCO periods, so that every phase of the
 # DCO's kicks is met. Part b starts both rings together, so their common
-# settling cancels in the beat; its window of 36 periods opens 100 us after
-# RUN, and one 2 fF pair runs 130 periods to reach the phases where the
-# shorter runs show the beat slowed most. Ring periods are 20 to 24 us.
+# settling cancels in the beat to first order; its window of 36 periods
+# opens 100 us after RUN, and one 2 fF pair runs 130 periods, which part c
+# repeats with nothing shared. Ring periods are 20 to 24 us.
 set start_a  1.2e-3
 set count_a  17
 set start_b  100e-6
@@ -293,14 +293,14 @@ if {"b" in $parts} {
             # the beat over each third, to show how it moves with phase
             set window [review::edge_window $edges_a $t0 $count]
             set third [expr {$count / 3}]
-            set parts {}
+            set thirds {}
             foreach k {0 1 2} {
                 set from [lindex $window [expr {$k * $third}]]
-                lappend parts [format "%.2f (%.0f)" [expr {[review::beat $edges_a $edges_b $from $third] * 1e9}] \
+                lappend thirds [format "%.2f (%.0f)" [expr {[review::beat $edges_a $edges_b $from $third] * 1e9}] \
                     [expr {[lindex $phases [expr {$k * $third}]] * 1e9}]]
             }
             puts [format "%-8s %12.3f %16.3f %16.3f %8s %12.2f ns   %s" $label [expr {$beat * 1e9}] \
-                [expr {$expected_a * 1e9}] [expr {$expected_b * 1e9}] $ratio [expr {[lindex $phases 0] * 1e9}] [join $parts ", "]]
+                [expr {$expected_a * 1e9}] [expr {$expected_b * 1e9}] $ratio [expr {[lindex $phases 0] * 1e9}] [join $thirds ", "]]
             if {abs($extra - 2e-15) < 1e-18 && $count == $count_b} {
                 set tolerance [expr {$floor_b + $share_b * abs($expected_b)}]
                 set ok [expr {abs($beat - $expected_b) <= $tolerance}]
@@ -314,6 +314,7 @@ if {"b" in $parts} {
         }
     }
 }
+
 # --------------------------------------------------------------------------
 # Part c: the 2 fF pair with the biases apart
 # --------------------------------------------------------------------------

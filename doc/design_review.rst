@@ -30,7 +30,11 @@ it. Where that test has not run yet, the table says so.
      - high
      - k = 4 unit starvers a side in stage_load, as repeated instances.
      - stage_load is built with k = 6 (section 3, R1 again). The DCO ring
-       bench at the top codes is make review-r1 (review benches note). The
+       bench at four codes from the top, b_out high, at tt, ss, ff, ss at
+       1.1 V and ff at 0.9 V (make review-r1, review benches note section
+       3): node 1 starts each edge within 1.76 mV of VSS at every corner,
+       against 2 mV. Its period against load is not yet resolved: the
+       periods still move in its window (pending, r1_period_linearity). The
        loop bench prints node 1's distance from its rail at every Cm change:
        0.26 mV at tt on the kit's cards. The error rows stand on pending.
    * - R2
@@ -71,8 +75,11 @@ it. Where that test has not run yet, the table says so.
      - k = 4, and the corner benches print node 1's distance from its rail at
        each Cm change.
      - k = 6 is built. The loop bench prints node 1's distance from its rail
-       at each Cm change (0.26 mV at tt, kit's cards), and the DCO ring bench
-       at the top codes at each corner.
+       at each Cm change (0.26 mV at tt, kit's cards). The DCO ring bench
+       prints it at the clock edge at each corner (review benches note
+       section 3): within 0.8 mV at tt and ss, 2.145 mV at ff and 2.887 mV
+       at ff, 0.9 V, 70 C, against 2 mV, a miss that stands on pending
+       (r6_clock_rail).
    * - R7
      - The 8-bit Co bank had no code to spare past +2.7 sigma at ff and bcs.
      - medium

@@ -1,4 +1,4 @@
-grosc loop at one load, mid codes
+grosc loop at one load, codes and stop time by parameter (mid codes and 7.0 ms by default)
 * ==========================================================================
 * loop_load.sp: the loop bench's run at a single load
 * ==========================================================================
@@ -14,6 +14,10 @@ grosc loop at one load, mid codes
 .param co        = 256
 .param cm        = 64
 .param t_enable  = 10e-6
+* stop time: 7.0 ms holds 256 cycles after lock where the period is up to
+* 24 us; the kit's cards at ff give 31 us and need about 9.5 ms
+.param tstop     = 7.0e-3
+.csparam tstop_run = {tstop}
 
 .control
 save time v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
@@ -21,7 +25,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 option trtol=1
-tran 1u 7.0m 0 2u
+tran 1u $&tstop_run 0 2u
 wrdata loop_load.txt v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)
 rusage all
 .endc

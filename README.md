@@ -42,6 +42,8 @@ reasons.
 | Core power, VDDA and VDDL | 1.59 uW at most | power 1.8 uW, stretch 1.2 uW | schematic, kit's cards, trtol 1 | as above |
 | b_out changes away from the DCO edge | 0 | R13 | schematic, kit's cards, trtol 1 | as above, both loads |
 | Node 1 off its rail at a Cm change | 0.26 mV | R1, R6: 2 mV | schematic, kit's cards, trtol 1 | as above |
+| Node 1 off VSS at the start of each edge, DCO, b_out high, four codes | 1.75 mV at worst (ff, 0.9 V, 70 C) | R1: 2 mV | schematic, kit's cards (stand-in cards for six ss cases that stop at RUN), trtol 1 | make review-r1, doc/review_benches.md section 3 |
+| Node 1 off VSS at the DCO clock edge, same runs | 2.887 mV at worst (ff, 0.9 V, 70 C), within 0.8 mV at tt and ss; missed, on pending | R6: 2 mV | as above | as above |
 | Lock from enable, mid codes | cycle 1 and 19 | startup 64 (trimmed) | schematic, kit's cards, trtol 1 | as above, 5.0 and 6.5 pF |
 | Mean DCO period at 6.5 pF, mid codes | 22.6 us (23.2 ms a conversion) | conversion_time 50 ms (trimmed) | schematic, kit's cards, trtol 1 | as above |
 | Offset before trim at 5.0 pF | -2.43 %FS | offset, reported | schematic, stand-in cards | make standin BENCH=trim CORNER=tt |

@@ -36,12 +36,14 @@ Each bench copies the netlists of the cells and the SPICE levels to its run
 folder at its start and prints their checksums, so that all its runs
 simulate one netlist. REVIEW_NETLIST names an earlier copy to run instead.
 A run that stops with "Timestep too small" is reported with its time and
-the element that ngspice names, and it is not counted. The make targets
-are listed below.
+the element that ngspice names. The DCO ring bench and the bias bench run
+such a case again on the stand-in cards and label its figures so, and the
+R3 and bound benches leave it out, because their comparisons hold only
+within one card set. The make targets are listed below.
 
 | Command | Bench | Runs |
 |---|---|---|
-| `make review-r1` | benches/r1_ring.tcl | DCO at four codes with b_out high, five corners, on both card sets |
+| `make review-r1` | benches/r1_ring.tcl | DCO at four codes with b_out high, five corners |
 | `make review-r3` | benches/r3_coupling.tcl | parts a, b and c of sections 4 to 6, kit's cards |
 | `make review-bias` | benches/bias_lines.tcl | bias line offsets at 0, 27 and 70 C |
 | `make standin-bound` | benches/standin_bound.tcl | kit's cards against stand-in cards (note on the error bound of the stand-in cards) |
@@ -58,7 +60,7 @@ The options of the benches are listed below.
 
 ## 2. Netlists
 
-The recorded runs of sections 3 to 6 simulate the netlists listed below,
+The recorded runs of sections 3 to 6 and 8 simulate the netlists listed below,
 those of the project when the runs were made. The bias raises RUN about
 0.21 ms after EN at tt and opens the line bypass about 0.17 ms later, and
 stage_load has k = 6 (note on the core cells).
@@ -78,57 +80,180 @@ Section 7 also records runs on an earlier copy, in which the bias raised
 RUN at about 0.31 ms and released the bypass with it (bias.spice 9afcc2dc,
 cmbank.spice a76000a3, the rest as above).
 
-R1_SECTION
+## 3. R1 and R6: the DCO ring bench
 
-R3_SECTIONS
+`make review-r1` runs grosc_core with the DCO's b_out held high through
+10 kOhm, the SCO at 5.75 pF, and the codes Co and Cm at 511 and 127, 384
+and 96, 256 and 64, and 128 and 32, equal steps of load from the top of
+both banks, at five corners: tt (1.0 V, 27 C), ss (0.9 V, 0 C), ff (1.1 V,
+70 C), ss_high (ss, 1.1 V, 0 C) and ff_low (ff, 0.9 V, 70 C), each with the
+capacitor corner of its process. The window holds five DCO periods from
+350 us after RUN. For node 1 it prints the worst, over the window, of its
+lowest point before each rising edge (R1) and of its value at each rising
+DCO clock edge, where b_out changes and Cm switches in the loop (R6), both
+from VSS. The run below was made with REVIEW_JOBS=4. Every case ran first
+on the kit's cards; 14 of the 20 ran to their end, in 103 to 171 s of CPU.
+The six at ss and ss_high with the top or bottom codes at 0.9 V, and all
+four at ss_high, stopped at RUN: at 338.22 us (ss) and 368.83 us (ss_high),
+node vdda, after 4 s of CPU each. Those six ran again on the stand-in cards,
+in 165 to 180 s each, and are marked below.
 
-## 8. Bias line offsets
+| Corner | Co | Cm | Period | Spread | Node 1 at edge start | Node 1 at clock edge | Cards |
+|---|---|---|---|---|---|---|---|
+| tt | 511 | 127 | 23.9222 us | 192.6 ns | -0.154 mV | 0.760 mV | kit |
+| tt | 384 | 96 | 23.4552 us | 153.6 ns | -0.214 mV | 0.520 mV | kit |
+| tt | 256 | 64 | 22.9368 us | 164.6 ns | -0.247 mV | 0.372 mV | kit |
+| tt | 128 | 32 | 22.5218 us | 68.1 ns | -0.293 mV | 0.272 mV | kit |
+| ss | 511 | 127 | 19.2694 us | 54.6 ns | 0.186 mV | 0.661 mV | stand-in |
+| ss | 384 | 96 | 19.9359 us | 26.7 ns | 0.078 mV | 0.304 mV | kit |
+| ss | 256 | 64 | 19.5098 us | 27.0 ns | -0.166 mV | 0.115 mV | kit |
+| ss | 128 | 32 | 18.0583 us | 47.0 ns | -0.359 mV | -0.018 mV | stand-in |
+| ff | 511 | 127 | 33.6381 us | 245.8 ns | 1.125 mV | 2.028 mV | kit |
+| ff | 384 | 96 | 32.9850 us | 161.9 ns | 1.319 mV | 2.145 mV | kit |
+| ff | 256 | 64 | 32.2640 us | 202.9 ns | 1.199 mV | 1.972 mV | kit |
+| ff | 128 | 32 | 31.5532 us | 231.1 ns | 1.150 mV | 1.929 mV | kit |
+| ss_high | 511 | 127 | 25.5200 us | 55.8 ns | -0.567 mV | 0.017 mV | stand-in |
+| ss_high | 384 | 96 | 25.0825 us | 35.4 ns | -0.608 mV | -0.074 mV | stand-in |
+| ss_high | 256 | 64 | 24.4096 us | 92.5 ns | -0.715 mV | -0.164 mV | stand-in |
+| ss_high | 128 | 32 | 24.4474 us | 373.6 ns | -0.740 mV | -0.120 mV | stand-in |
+| ff_low | 511 | 127 | 25.1277 us | 104.3 ns | 1.667 mV | 2.887 mV | kit |
+| ff_low | 384 | 96 | 24.5872 us | 108.0 ns | 1.752 mV | 2.750 mV | kit |
+| ff_low | 256 | 64 | 24.0395 us | 112.4 ns | 1.596 mV | 2.438 mV | kit |
+| ff_low | 128 | 32 | 23.5232 us | 77.7 ns | 1.375 mV | 2.110 mV | kit |
 
-`make review-bias` runs grosc_core_split at tt and 1.0 V, with codes Co 256
-and Cm 64, b_out held low and the SCO at 5.75 pF, once at each of 0, 27
-and 70 C, on the kit's cards, whose gate current sets the offsets. An
-operating point of a ring oscillator means nothing, so each figure is a
-mean over four whole cycles of the ring that the line feeds, from 1.0 ms
-after RUN. A line's offset is its voltage minus its diode's: NBS and NBD
-against the NMOS diode (IBIAS), PBS and PBD against the PMOS diode node
-(xcore.xbias.pdiode). The ring currents are the means of the rings' own
-supply sources. The figures are listed below, in mV unless marked. All
-three runs ran to their end on the kit's cards, in 330, 327 and 275 s of
-CPU.
+R1: node 1 starts every rising edge within 1.76 mV of VSS at every corner
+and code, against 2 mV, so the triode tail that the review found at
+10 mV with k = 3 is gone with k = 6. The worst is ff_low, ff at 0.9 V and
+70 C, as the review predicted.
 
-| Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD | IBIAS | PMOS diode | SCO current | DCO current |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 0 C | -9.240 | -9.220 | -0.021 | 3.367 | 3.293 | 0.074 | 402.48 | 525.42 | 710.6 nA | 684.0 nA |
-| 27 C | -10.437 | -10.551 | 0.114 | 3.308 | 3.416 | -0.108 | 399.95 | 534.36 | 734.0 nA | 709.8 nA |
-| 70 C | -12.393 | -12.485 | 0.092 | 3.304 | 3.359 | -0.055 | 394.96 | 552.62 | 781.3 nA | 761.7 nA |
+R6: at the clock edge node 1 is up to 2.887 mV from VSS at ff_low and
+2.145 mV at ff, against 2 mV. It misses at ff_low at all four codes and at
+ff at the top three codes; tt and ss are within 0.8 mV. The clock edge
+comes from the tap, so node 1 is still on its tail when Cm would switch,
+0.8 to 1.2 mV above its lowest point. By the review's own scaling, 39 mV
+giving a bow of 0.56 % FS, 2.9 mV gives about 0.04 % FS. The miss stands on
+signoff/pending as the row r6_clock_rail with its best figure; the
+attempts so far are k = 4 (2.7 mV at tt, before the stacks) and k = 6.
 
-The change of each mean from the four cycles before is listed below, in
-mV. It shows how far the means are settled and how far a four-cycle mean
-resolves a ring-to-ring difference.
+The period against load is fitted to a line over the four codes where all
+four ran on one card set:
 
-| Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD |
-|---|---|---|---|---|---|---|
-| 0 C | 0.004 | 0.062 | -0.058 | 0.035 | -0.049 | 0.084 |
-| 27 C | 0.094 | -0.032 | 0.126 | -0.063 | 0.160 | -0.223 |
-| 70 C | -0.018 | 0.024 | -0.042 | 0.066 | 0.011 | 0.055 |
+| Corner | Cards | Step per code group | Bow from the line |
+|---|---|---|---|
+| tt | kit | 0.4720 us | -36.21 ns, 2.56 % of the span |
+| ff | kit | 0.6976 us | +26.14 ns, 1.25 % of the span |
+| ff_low | kit | 0.5361 us | -11.82 ns, 0.74 % of the span |
+| ss_high | stand-in | 0.3890 us | -260.74 ns, 22.3 % of the span |
+| ss | mixed card sets | no fit | |
 
-The gate current of each NMOS line drops it 9.2 mV below its diode at 0 C,
-10.4 to 10.6 mV at 27 C and 12.4 to 12.5 mV at 70 C, across 2 MOhm. Each
-PMOS line sits 3.3 to 3.4 mV above its diode at every temperature. The
-ring-to-ring differences are 0.02 to 0.11 mV on the NMOS lines and 0.05 to
-0.11 mV on the PMOS lines, and they move by up to 0.14 mV from 27 C to 0
-or 70 C. These figures lie within the 0.06 to 0.22 mV by which the
-four-cycle means still move, so the bench resolves the ring-to-ring
-difference and its drift to about 0.2 mV, and shows only that both are
-below it. The ratio-drift line of the error budget allows a ring-to-ring
-threshold drift of about 0.027 mV (e = 2 dVt / Veff = 0.027 % at Veff =
-0.2 V), which these runs cannot resolve. A longer window, or the difference
-taken over many cycles of both rings, is needed for that.
+The spread of the periods within each five-period window is 27 to 374 ns,
+as large as the bows, so the periods are still moving 350 us after RUN and
+the bow measures that movement, not the linearity of the period against
+load: at ss_high the bottom codes give a longer period than the codes
+above them. The ring-only characterisation of the trim bench shows the same
+slow movement after a b_out step (note on the trim at the process corners).
+A longer window from a later start is needed for a linearity figure; it was
+not run.
 
-The SCO and DCO currents differ by 3 %, since the rings carry different
-loads on node 1 and draw current for their own switching. The common drop
-lowers both currents by about 13 % against the stand-in cards at 27 C (note
-on the error bound of the stand-in cards, section 3).
+## 4. R3 part a: the SCO against the DCO's state
+
+Part a runs grosc_core_split at tt, 1.0 V and 27 C with codes Co 256 and Cm
+64 and the SCO at 5.75 pF, four times: with the DCO held in reset by its
+own RUN pins, and with the DCO running and b_out held low, toggled and
+held high. A DCO that starts at RUN pulls the shared diode while its lines
+settle and moves the SCO's period by some 200 ns at first, so the window
+opens 1.2 ms after RUN and spans 17 SCO periods, one beat of the SCO
+against the DCO with b_out low, so that every phase of the DCO's kicks
+falls in it. The toggled b_out comes from a pulse source through 10 kOhm
+whose half period, 22.202 us, is the mean of the two held DCO periods. It
+starts at 0.36 ms, after RUN, and it is not locked to the DCO's edges, so
+Cm switches at every phase of node 1, a harder case than the loop's. All
+four runs ran to their end on the kit's cards. The figures are listed
+below, the worst cycle being the largest difference of one SCO period from
+the same period with the DCO stopped.
+
+| DCO | DCO period | SCO period | Against stopped | Worst cycle |
+|---|---|---|---|---|
+| stopped | | 22.11659 us | | |
+| running, b_out low | 21.2766 us | 22.16424 us | +47.65 ns | 49.80 ns |
+| running, b_out toggled | 22.1991 us | 22.16065 us | +44.06 ns | 49.30 ns |
+| running, b_out high | 23.1268 us | 22.15956 us | +42.98 ns | 48.06 ns |
+
+The four SCO periods differ by up to 47.65 ns against the limit of 2 ns,
+so part a fails. The largest part is a steady shift. A DCO held in reset
+draws a different gate current from its lines than a running one, and the
+difference reaches the SCO through the shared diode, which the SCO's line
+follows through its 2 MOhm. The three running cases still differ by up to
+4.68 ns, 0.021 % of the period, with b_out low against b_out high. By the
+architecture's rule that 1 % FS is a ratio error of 0.07 %, that is
+0.30 % FS between the two ends of the duty. It is a steady effect of the
+DCO's switching pattern on its lines' gate current, and the worst single
+cycle stays within about 5 ns of the mean shift, so no phase of the DCO's
+kicks moves the SCO by more than a few ns. On the stand-in cards, which
+carry no gate current, the steady shift nearly vanishes (section 7).
+
+## 5. R3 part b: two free-running rings
+
+Part b runs the bias and two rings at tt, 1.0 V and 27 C, ring A at
+5.75 pF and ring B at 5.75 pF plus 0, 2, 5, 10, 20 and 40 fF, both released
+by RUN, on the kit's cards. The beat is the slope of ring B's phase behind
+ring A over 36 periods of ring A from 100 us after RUN, fitted over the
+paired rising tap edges. The expected beat is each ring's own slope times
+the extra load, the slope coming from four runs of one ring alone at
+5.75 and 5.79 pF with the other held in reset over the same window: 0.8247
+ns/fF for ring A and 0.8261 ns/fF for ring B. One 2 fF pair also runs 130
+periods. All 11 runs ran to their end. The figures are listed below, with
+the beat over each third of the window and the phase at its start.
+
+| Extra on ring B | Beat | Expected, ring B's slope | Ratio | Phase at start | Thirds, ns/cycle (phase, ns) |
+|---|---|---|---|---|---|
+| 0 | 0.000 ns/cycle | 0 | | 0.00 ns | 0.00 (0), 0.00 (0), 0.00 (0) |
+| 2 fF | 1.531 ns/cycle | 1.652 | 0.927 | 6.82 ns | 2.03 (7), 1.43 (29), 1.26 (46) |
+| 5 fF | 3.871 ns/cycle | 4.130 | 0.937 | 17.08 ns | 5.24 (17), 3.55 (75), 3.20 (118) |
+| 10 fF | 7.642 ns/cycle | 8.261 | 0.925 | 34.59 ns | 10.39 (35), 6.92 (149), 6.37 (233) |
+| 20 fF | 16.100 ns/cycle | 16.522 | 0.974 | 69.31 ns | 20.87 (69), 14.71 (299), 14.52 (476) |
+| 40 fF | 33.760 ns/cycle | 33.044 | 1.022 | 138.60 ns | 43.43 (139), 31.56 (617), 28.81 (996) |
+| 2 fF, 130 periods | 1.162 ns/cycle | 1.652 | 0.703 | 6.82 ns | 1.46 (7), 1.14 (70), 0.99 (119) |
+
+The 2 fF pair drifts at 1.531 ns a cycle against 1.652 expected, within
+the stated tolerance of 0.2 ns a cycle plus 10 % (0.365 ns), so it does not
+lock. The pairs identical to within 0 fF stay in phase, as they must. Every
+pair's beat falls by about a third from the first to the last third of its
+window, in proportion to the extra load and at every phase. That is the
+rings' own slope settling as the lines settle after the bypass opens,
+about 0.17 ms after RUN, and not a pull between the rings, which would not
+scale with the extra load. The long 2 fF run therefore reads low against a
+slope taken over the first 36 periods, and section 6 compares it with a
+pair that nothing joins.
+
+## 6. R3 part c and the decoupling
+
+Part c runs the long 2 fF pair again with each ring on a bias, an IBIAS
+source and a supply of its own, so that only the solver joins the rings.
+Both ran to their end on the kit's cards, and their figures are listed
+below.
+
+| Pair | Beat over 130 periods | Phase at start | Thirds, ns/cycle (phase, ns) |
+|---|---|---|---|
+| shared bias | 1.162 ns/cycle | 6.82 ns | 1.46 (7), 1.14 (70), 0.99 (119) |
+| a bias of each ring's own | 1.100 ns/cycle | 6.94 ns | 1.36 (7), 1.05 (66), 0.98 (111) |
+
+The pair on the shared bias drifts at least as fast as the pair that
+nothing joins, in every third of the window and over phases from 7 to
+about 150 ns. Whatever pull the shared bias carries is below the 0.1 ns a
+cycle by which the two runs differ, about 0.12 fF of load at 0.825 ns/fF,
+so the rings show no lock range down to 2 fF, the smallest step of the
+bench. The runs cover phases up to about 150 ns of a 21.7 us period at
+2 fF, and up to about 1.1 us at 40 fF, so they do not sample every phase
+at a small extra load. Part a samples every phase of the DCO's kicks on
+the SCO at about 0.9 us of period difference, and its worst cycle stays
+within about 5 ns of its steady shift.
+
+No MIM decoupling on the lines is needed against lock: the lines carry
+only the starvers' gates and 50 fF of wire, and the rings drift apart at
+2 fF. The b_out dependence of part a, 4.68 ns, is a steady effect of the
+gate current through the shared diode, which decoupling on the lines
+would not remove.
 
 ## 7. The default trtol and the lock of two rings
 
@@ -179,7 +304,72 @@ error depends on the rings' phase, and at trtol 7 that error is about 1 ns
 a cycle, as large as the 2 fF beat. The last two rows are the trtol 1 runs
 of the project's netlist, made by hand with the part c case of the bench
 before the bench adopted trtol 1. A coupling bench therefore needs trtol 1
-or reltol 1e-5, and the part a figures of this run, which
-`make review-r3` no longer makes, are not kept.
+or reltol 1e-5.
 
-STOPS_SECTION
+Part a of the same trtol 7 run, with its window from 1.2 ms after RUN, is
+listed below. The stand-in cards show the steady shift of section 4 nearly
+gone, 1.6 ns with b_out held, so it is the gate current's. The kit's run
+of the earlier netlist gives the same shift as the project's netlist with
+trtol 1.
+
+| DCO | Kit cards, against stopped | Stand-in cards, against stopped |
+|---|---|---|
+| running, b_out low | +47.66 ns | +1.60 ns |
+| running, b_out toggled | +47.23 ns | +5.49 ns |
+| running, b_out high | +43.76 ns | +1.59 ns |
+
+## 8. Bias line offsets
+
+`make review-bias` runs grosc_core_split at tt and 1.0 V, with codes Co 256
+and Cm 64, b_out held low and the SCO at 5.75 pF, once at each of 0, 27
+and 70 C, on the kit's cards, whose gate current sets the offsets. An
+operating point of a ring oscillator means nothing, so each figure is a
+mean over four whole cycles of the ring that the line feeds, from 1.0 ms
+after RUN. A line's offset is its voltage minus its diode's: NBS and NBD
+against the NMOS diode (IBIAS), PBS and PBD against the PMOS diode node
+(xcore.xbias.pdiode). The ring currents are the means of the rings' own
+supply sources. The figures are listed below, in mV unless marked. All
+three runs ran to their end on the kit's cards, in 330, 327 and 275 s of
+CPU.
+
+| Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD | IBIAS | PMOS diode | SCO current | DCO current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0 C | -9.240 | -9.220 | -0.021 | 3.367 | 3.293 | 0.074 | 402.48 | 525.42 | 710.6 nA | 684.0 nA |
+| 27 C | -10.437 | -10.551 | 0.114 | 3.308 | 3.416 | -0.108 | 399.95 | 534.36 | 734.0 nA | 709.8 nA |
+| 70 C | -12.393 | -12.485 | 0.092 | 3.304 | 3.359 | -0.055 | 394.96 | 552.62 | 781.3 nA | 761.7 nA |
+
+The change of each mean from the four cycles before is listed below, in
+mV. It shows how far the means are settled and how far a four-cycle mean
+resolves a ring-to-ring difference.
+
+| Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD |
+|---|---|---|---|---|---|---|
+| 0 C | 0.004 | 0.062 | -0.058 | 0.035 | -0.049 | 0.084 |
+| 27 C | 0.094 | -0.032 | 0.126 | -0.063 | 0.160 | -0.223 |
+| 70 C | -0.018 | 0.024 | -0.042 | 0.066 | 0.011 | 0.055 |
+
+The gate current of each NMOS line drops it 9.2 mV below its diode at 0 C,
+10.4 to 10.6 mV at 27 C and 12.4 to 12.5 mV at 70 C, across 2 MOhm. Each
+PMOS line sits 3.3 to 3.4 mV above its diode at every temperature. The
+ring-to-ring differences are 0.02 to 0.11 mV on the NMOS lines and 0.05 to
+0.11 mV on the PMOS lines, and they move by up to 0.14 mV from 27 C to 0
+or 70 C. These figures lie within the 0.06 to 0.22 mV by which the
+four-cycle means still move, so the bench resolves the ring-to-ring
+difference and its drift to about 0.2 mV, and shows only that both are
+below it. The ratio-drift line of the error budget allows a ring-to-ring
+threshold drift of about 0.027 mV (e = 2 dVt / Veff = 0.027 % at Veff =
+0.2 V), which these runs cannot resolve. A longer window, or the difference
+taken over many cycles of both rings, is needed for that.
+
+The SCO and DCO currents differ by 3 %, since the rings carry different
+loads on node 1 and draw current for their own switching. The common drop
+lowers both currents by about 13 % against the stand-in cards at 27 C (note
+on the error bound of the stand-in cards, section 3).
+
+## 9. Stops
+
+With trtol 1, every run of these benches on the kit's cards ran to its end
+except the six of section 3 at ss and ss_high, which stopped at RUN, at
+338.22 us and 368.83 us, node vdda. The loop's corner runs stop at ss at
+the same point (note on the whole-macro timestep stop, section 4), so the
+ss stop at RUN is one repeatable case for the ring decks and the macro.
