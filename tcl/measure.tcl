@@ -401,9 +401,11 @@ proc measure::window_period {edges t0 t1 minimum} {
 # Phase detector timing
 # --------------------------------------------------------------------------
 
-# Counts the b_out changes that come more than LATE seconds after the latest
-# rising DCO edge, or before the first one. A flip-flop that is transparent
-# for part of the cycle shows here and nowhere else.
+# Counts the b_out changes more than LATE seconds from the nearest rising
+# DCO edge. A flip-flop that is transparent for part of the cycle shows here
+# and nowhere else. The nearest edge may follow the change, because with a
+# slow clock edge the flip-flop switches, and b_out crosses mid-rail, before
+# the clock itself crosses its level.
 proc measure::late_changes {time clk bout clk_level bout_level late} {
     lassign [series $time $clk CLK] time clk
     lassign [series $time $bout BOUT] time bout
@@ -422,13 +424,18 @@ proc measure::late_changes {time clk bout clk_level bout_level late} {
 
     set count 0
     set next 0
-    set last ""
     foreach change $changes {
         while {$next < [llength $rises] && [lindex $rises $next] <= $change} {
-            set last [lindex $rises $next]
             incr next
         }
-        if {$last eq "" || $change - $last > $late} {
+        set distance Inf
+        if {$next > 0} {
+            set distance [expr {$change - [lindex $rises [expr {$next - 1}]]}]
+        }
+        if {$next < [llength $rises]} {
+            set distance [expr {min($distance, [lindex $rises $next] - $change)}]
+        }
+        if {$distance > $late} {
             incr count
         }
     }

@@ -440,6 +440,10 @@ proc standin::figure_lines {text bench label} {
     variable number
     set figures {}
     foreach line [split $text \n] {
+        # ngspice's rusage report, not a figure
+        if {[regexp {^\s*Stack = [0-9]+ bytes\.\s*$} $line]} {
+            continue
+        }
         if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=(.*)$} $line -> name rest]} {
             continue
         }

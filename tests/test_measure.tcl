@@ -494,6 +494,18 @@ check measure_late_changes_before_clock {
     equal [measure::late_changes {0 1e-6 1.001e-6 2e-6 2.001e-6 3e-6} {0 0 0 0 1 1} {0 0 1 1 1 1} 0.5 0.5 100e-9] 1
 }
 
+check measure_late_changes_nearest_edge {
+    # b_out crosses 0.25 and 0.2 ns before a slow clock edge does
+    set clk  {0 0 0 0 1 1 0 0 0 0 1 1}
+    set bout {0 0 0 1 1 1 1 1 0 0 0 0}
+    set time {0 1e-6 1.0001e-6 1.0004e-6 1.0006e-6 2e-6 2.0001e-6 2.2998e-6 2.2999e-6 2.3e-6 2.3001e-6 3e-6}
+    equal [measure::late_changes $time $clk $bout 0.5 0.5 100e-9] 0
+
+    # the fall now comes 200 ns before the second edge
+    set time {0 1e-6 1.0001e-6 1.0004e-6 1.0006e-6 2e-6 2.0001e-6 2.1e-6 2.1001e-6 2.3e-6 2.3001e-6 3e-6}
+    equal [measure::late_changes $time $clk $bout 0.5 0.5 100e-9] 1
+}
+
 expect_error measure_late_changes_no_clock {
     measure::late_changes {0 1e-6 2e-6} {0 0 0} {0 1 1} 0.5 0.5 100e-9
 } "*no rising edge*"

@@ -48,7 +48,8 @@ reasons.
 | Mean DCO period at 6.5 pF, mid codes | 22.6 us (23.2 ms a conversion) | conversion_time 50 ms (trimmed) | schematic, kit's cards, trtol 1 | as above |
 | Offset before trim at 5.0 pF | -2.43 %FS | offset, reported | schematic, stand-in cards | make standin BENCH=trim CORNER=tt |
 | Co and Cm codes to spare | 242 and 56 | co_range, cm_range 1 | schematic, stand-in cards | as above |
-| Whole macro at ss and ff, both loads | ran, 0 late b_out changes | R10 | schematic, stand-in cards, trtol 1 | doc/whole_macro_timestep.md section 4 |
+| Whole macro at ss and ff, both loads, codes within range | locked, 256 cycles or more, 0 late b_out changes; duty 0.105 and 0.656 at ss (Co 186, Cm 64), 0.191 and 0.797 at ff (Co 373, Cm 105) | R10, R13 | schematic, stand-in cards, trtol 1 | tcl/standin.tcl run loop_load, doc/whole_macro_timestep.md section 4 |
+| Whole macro at ff, 6.5 pF, Co 364, Cm 111 | locked at cycle 21, duty 0.813, 0 late b_out changes, node 1 1.87 mV off its rail | R10, R13, R6 | schematic, kit's cards, trtol 1 | as above, -cards kit, 10 ms |
 | Duty error of reltol 1e-4 against 1e-5 | 0.0099 %FS | R20: 0.08 %FS | schematic, stand-in cards | make review-tran |
 | Bias decoupling | 0 mm2 | 0.02 mm2 | schematic | cells/bias.sch |
 | Flip-flop clock to Q, ss 0.9 V 0 C | 3.5 ns (2 ns edges) | dff budget 1 us | schematic, kit's cards | benches/cells/dff_tb.sp |
@@ -93,7 +94,11 @@ trimmed benches, whose many points CI could not hold at that cost, keep the
 default and stand there as tool rows too (doc/whole_macro_timestep.md).
 
 CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
-prints signoff/pending. Its wall time and the CPU of the runs are recorded
+prints signoff/pending. Beside the sign-off it runs the loop bench on the
+stand-in cards at tt (`make standin BENCH=loop CORNER=tt`), because the loop
+rows are tool rows, and prints its figures against those rows' limits; a
+miss there is listed and does not fail CI, a run that does not reach its
+end does. Its wall time and the CPU of the runs are recorded
 below from the runs that made them.
 
 The CPU figures below come from ngspice's transient analysis time of the named runs, on this machine while eight to twelve runs shared its eight cores.

@@ -56,6 +56,19 @@ The runs are listed below, each from EN through RUN, lock and the measured windo
 | ff 1.1 V 70 C | 5.0 pF | stand-in, 1 | ran | 277 | 1 | 0.398 | 0 | 1.04 mV | 2.37 uW | 9.0 s |
 | ff 1.1 V 70 C | 6.5 pF | stand-in, 1 | ran, b_out mostly high | 265 | none | 0.960 (249 cycles) | 0 | | 2.40 uW | |
 
-With mid codes the loop leaves its range at ss and 5.0 pF and at ff and 6.5 pF, since the banks follow the capacitor corner and the sensor does not. Those runs hold b_out at one value, as an untrimmed converter must. The trimmed runs are not made yet. At tt on the kit's cards the span is 0.613 and the core power at most 1.59 uW. The sign-off's loop bench, which runs both loads in one session with stops of 6.4 and 7.0 ms, went through its 5.0 pF run and stopped at 6.351 ms in its 6.5 pF run (node en), in a CI run on a clean clone. The stand-in run with the default trtol shows 74 late b_out changes and a Cm change with node 1 at 1 V, the false latch jumps of the note on the flip-flop race, while every run with trtol 1 on either card set shows none. At ff the kit's cards give a mean DCO period of 31 us against 22 us on the stand-in cards, so the gate current through the 2 MOhm lines lowers the ring current by about a third at 70 C, an error of the stand-in far beyond its tt bound.
+With mid codes the loop leaves its range at ss and 5.0 pF and at ff and 6.5 pF, since the banks follow the capacitor corner and the sensor does not. Those runs hold b_out at one value, as an untrimmed converter must. The trimmed runs are not made yet. At tt on the kit's cards the span is 0.613 and the core power at most 1.59 uW. The sign-off's loop bench, which runs both loads in one session with stops of 6.4 and 7.0 ms, went through its 5.0 pF run and stopped at 6.351 ms in its 6.5 pF run (node en), in a CI run on a clean clone. The stand-in run with the default trtol shows 74 late b_out changes (counted then from the latest edge before each change) and a Cm change with node 1 at 1 V, the false latch jumps of the note on the flip-flop race, while every run with trtol 1 on either card set shows none. At ff the kit's cards give a mean DCO period of 31 us against 22 us on the stand-in cards, so the gate current through the 2 MOhm lines lowers the ring current by about a third at 70 C, an error of the stand-in far beyond its tt bound.
+
+Both corners were therefore run again with codes that bring both loads within range, taken from the ring-only fits of the trim bench at that corner (note on the trim at the process corners). They are listed below, made with the same deck and a stop of 7.0 ms, or 10 ms on the kit's cards at ff, where the period is longer. Late changes here count b_out changes more than 100 ns from the nearest rising DCO edge, before or after it. At ff on the kit's cards the tap's rising edge takes 43.5 ns from 10 to 90 %, and b_out crosses mid-rail 0.5 to 0.6 ns before the tap does, so the first count, taken from the latest edge before each change, gave 108 for that run; every one of them lay within 0.6 ns of an edge.
+
+| Corner | Load | Codes | Cards, trtol | Result | Cycles | Lock | Duty | Late changes | Rail | Core power | CPU per cycle |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss 0.9 V 0 C | 5.0 pF | Co 186, Cm 64 | stand-in, 1 | ran | 394 | 34 | 0.105 | 0 | 0.20 mV | 1.23 uW | 5.9 s |
+| ss 0.9 V 0 C | 6.5 pF | Co 186, Cm 64 | stand-in, 1 | ran | 376 | 1 | 0.656 | 0 | 0.20 mV | 1.31 uW | 5.8 s |
+| ff 1.1 V 70 C | 5.0 pF | Co 364, Cm 111 | kit, 1 | stopped at 5.519 ms, sensor ESD diode | | | | | | | |
+| ff 1.1 V 70 C | 6.5 pF | Co 364, Cm 111 | kit, 1 | ran | 303 | 21 | 0.813 | 0 | 1.87 mV | 1.84 uW | 7.1 s |
+| ff 1.1 V 70 C | 5.0 pF | Co 373, Cm 105 | stand-in, 1 | ran | 310 | 1 | 0.191 | 0 | 1.13 mV | 2.37 uW | 6.5 s |
+| ff 1.1 V 70 C | 6.5 pF | Co 373, Cm 105 | stand-in, 1 | ran | 294 | 1 | 0.797 | 0 | 1.13 mV | 2.41 uW | 6.3 s |
+
+Each run was made with `tclsh tcl/standin.tcl run loop_load CORNER -deck benches/review/loop_load.sp -post "tclsh benches/review/loop_load_post.tcl" -at csens=LOAD,co=CO,cm=CM` and `-cards kit` or the stand-in default, with tstop=10e-3 added on the kit's cards. The runner then stopped at its reading of the figures, on ngspice's line 'Stack = 0 bytes.', which it now passes over, so the figures above come from the same post script run again on each run's folder. The codes are no trim: at ss the fit's Cm slope was wrong in sign, so only Co was moved from mid code. At ff the kit's cards give the duty that their own fit predicts at 6.5 pF (0.813 against 0.800), and the stand-in cards the duties of their own fit (0.191 and 0.797 against 0.2 and 0.8). Every corner and load has now run from enable through lock and at least 256 measured cycles on one card set or the other, with no late b_out change: tt at both loads and ff at 6.5 pF on the kit's cards, ss at both loads and ff at 5.0 pF on the stand-in cards. The kit's cards stopped the ff run at 5.0 pF at 5.519 ms, after the run at mid codes had held 6.3 ms.
 
 The first stand-in runs with the default trtol were made before the runner named its deck log run.log and before the decks printed 15 digits, so their figures above come from their own logs and records with repeated time points merged. At ss the kit's cards stop even with trtol 1, so the ss figures come from the stand-in cards with trtol 1.
