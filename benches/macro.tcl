@@ -115,8 +115,8 @@ proc macro::characterise {} {
     set runs [list \
         [dict create csens 5.0e-12 co 256 cm 64] \
         [dict create csens 6.5e-12 co 320 cm 96]]
-    set t_bout 0.75e-3
-    set stop   1.00e-3
+    set t_bout 1.30e-3
+    set stop   1.75e-3
     set vectors {v(stap) v(dtap) v(run)}
 
     set folder $env(SIGNOFF_DIR)
@@ -158,12 +158,15 @@ proc macro::characterise {} {
     return [dict create model $model codes $codes points $points]
 }
 
-# SCO and DCO periods of one ring-only run at 1.0 V. Both rings speed up
-# together by several per cent until their lines have settled, about 0.28 ms
-# after RUN, so the windows start there, and each DCO period is also taken as
-# a ratio to the SCO period of its own window and scaled to the SCO period of
-# the b_out-high window. Two DCO cycles after the b_out step are left out.
-proc macro::ring_periods {file t_bout} {
+# SCO and DCO periods of one ring-only run at 1.0 V, each DCO period also
+# taken as a ratio to the SCO period of its own window and scaled to the SCO
+# period of the b_out-high window. Each ring's lines settle onto the gates of
+# its starvers through 2 MOhm, a time constant of 0.1 to 0.2 ms. On the kit's
+# cards at tt the DCO period still rose 3 % over the 0.35 ms after the bypass
+# opened, about 0.17 ms after RUN, and 2 % over the 0.25 ms after the b_out
+# step, so the b_out-low window opens 0.75 ms after RUN and the b_out-high
+# window 0.3 ms after the step.
+proc macro::ring_periods {file t_bout {settle_low 0.75e-3} {settle_high 0.3e-3}} {
     set table [measure::read_table $file]
     set time  [measure::column $table time]
     set run   [measure::crossings $time [measure::column $table v(run)] 0.5 rise]
@@ -174,7 +177,7 @@ proc macro::ring_periods {file t_bout} {
     set sco   [measure::crossings $time [measure::column $table v(stap)] 0.5 rise]
     set start ""
     foreach edge $dco {
-        if {$edge >= [lindex $run 0] + 0.28e-3} {
+        if {$edge >= [lindex $run 0] + $settle_low} {
             set start $edge
             break
         }
@@ -182,13 +185,13 @@ proc macro::ring_periods {file t_bout} {
     if {$start eq "" || $start >= $t_bout} {
         error "$file has too few DCO cycles before b_out rises"
     }
-    set after {}
+    set settled ""
     foreach edge $dco {
-        if {$edge > $t_bout} {
-            lappend after $edge
+        if {$edge >= $t_bout + $settle_high} {
+            set settled $edge
+            break
         }
     }
-    set settled [lindex $after 2]
     if {$settled eq ""} {
         error "$file has too few DCO cycles after b_out rises"
     }

@@ -198,18 +198,21 @@ proc trim::count {command csens co cm} {
 # is round(error / sensitivity) from the drawn bank values. Once that rounds to zero, a
 # single code towards the target is tried and kept only if its count lands closer,
 # because a bank whose real LSB is off by 15 % would otherwise stop up to 0.6 code short.
-proc trim::step {command bank csens target co cm} {
+# SCALE corrects the Cm sensitivity, and COUNT, when given, is the count at the old codes.
+proc trim::step {command bank csens target co cm {scale 1.0} {count ""}} {
     variable co_lsb
     variable cm_lsb
     variable full_count
 
-    set count [count $command $csens $co $cm]
+    if {$count eq ""} {
+        set count [count $command $csens $co $cm]
+    }
     set duty [expr {double($count) / $full_count}]
     if {$bank eq "cm"} {
         if {$count == 0} {
             error "count 0 at $csens F (Co $co, Cm $cm) leaves no Cm sensitivity"
         }
-        set sensitivity [expr {$duty * $cm_lsb / [farads cm $cm]}]
+        set sensitivity [expr {$scale * $duty * $cm_lsb / [farads cm $cm]}]
     } else {
         set sensitivity [expr {$co_lsb / [farads cm $cm]}]
     }
@@ -232,6 +235,31 @@ proc trim::step {command bank csens target co cm} {
         return [list $neighbour $count]
     }
     return [list $code $count]
+}
+
+# The drawn banks set the Cm sensitivity only as far as the b_out-high step is
+# proportional to the whole Cm, and a die's fixed part of that step can make the
+# true sensitivity half as large, so that each Cm step goes half way. The scale is
+# the ratio of the duty change that two passes' counts at 6.5 pF show, less the
+# share of the Co step between them, to the change that the drawn values give.
+# Steps of under two codes carry too much rounding and keep the old scale.
+proc trim::cm_scale {before after scale} {
+    variable co_lsb
+    variable cm_lsb
+    variable full_count
+    lassign $before co_before cm_before count_before
+    lassign $after  co_after  cm_after  count_after
+    set codes [expr {$cm_after - $cm_before}]
+    if {abs($codes) < 2 || $count_before == 0 || $count_before == $full_count
+        || $count_after == 0 || $count_after == $full_count} {
+        return $scale
+    }
+    set farads [farads cm $cm_before]
+    set change [expr {double($count_after - $count_before) / $full_count}]
+    set change [expr {$change + ($co_after - $co_before) * $co_lsb / $farads}]
+    set drawn  [expr {double($count_before) / $full_count * $cm_lsb / $farads}]
+    set measured [expr {-$change / $codes}]
+    return [expr {min(max($measured / $drawn, 0.25), 4.0)}]
 }
 
 proc trim::run {count_command args} {
@@ -272,9 +300,15 @@ proc trim::run {count_command args} {
         error "counts $count_low at $csens_low F and $count_high at $csens_high F show no gain"
     }
 
+    # A count at 0 or at the full count hides the gain, so Cm stays and the low-point
+    # duty is taken from the high count and the aimed span instead.
     set cm_present [farads cm $cm]
     set co_present [farads co $co]
-    set cm [nearest_code cm [expr {$cm_present * ($measured_high - $measured_low) / ($duty_high - $duty_low)}]]
+    if {$count_low > 0 && $count_high < $full_count} {
+        set cm [nearest_code cm [expr {$cm_present * ($measured_high - $measured_low) / ($duty_high - $duty_low)}]]
+    } elseif {$count_low == 0 && $count_high < $full_count} {
+        set measured_low [expr {$measured_high - ($duty_high - $duty_low)}]
+    }
     set cm_new [farads cm $cm]
 
     # D at 5.0 pF scales as 1/Cm, so the low-point duty is carried over to the new Cm.
@@ -282,8 +316,15 @@ proc trim::run {count_command args} {
 
     # refine locally, each pass a Cm step at 6.5 pF then a Co step at 5.0 pF
     set settled 0
+    set scale 1.0
+    set last {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
-        lassign [step $count_command cm $csens_high $duty_high $co $cm] cm_next count_high
+        set count_now [count $count_command $csens_high $co $cm]
+        if {[llength $last]} {
+            set scale [cm_scale $last [list $co $cm $count_now] $scale]
+        }
+        set last [list $co $cm $count_now]
+        lassign [step $count_command cm $csens_high $duty_high $co $cm $scale $count_now] cm_next count_high
         lassign [step $count_command co $csens_low $duty_low $co $cm_next] co_next count_low
         if {$cm_next == $cm && $co_next == $co} {
             set settled 1

@@ -15,13 +15,15 @@ namespace eval trim_test {
     variable calls       {}
 }
 
-# lsb_gain scales both banks' switched units, dco_gain the whole DCO load, offset adds to the sensor.
+# lsb_gain scales both banks' switched units, dco_gain the whole DCO load, offset adds to the sensor,
+# cm_gain scales the b_out-high step's share of Cm's switched units alone.
 proc trim_test::die {args} {
     variable slope
     variable intercept
-    set lsb_gain 1.0
-    set dco_gain 1.0
-    set offset   0.0
+    set lsb_gain   1.0
+    set dco_gain   1.0
+    set offset     0.0
+    set cm_gain    1.0
     dict with args {}
     return [dict create \
         sco_a [expr {$intercept + $slope * $offset}] \
@@ -29,7 +31,7 @@ proc trim_test::die {args} {
         t0_a  [expr {$intercept + $dco_gain * $slope * $::trim::co_fixed}] \
         t0_b  [expr {$dco_gain * $slope * $::trim::co_lsb * $lsb_gain}] \
         dt_a  [expr {$dco_gain * $slope * $::trim::cm_fixed}] \
-        dt_b  [expr {$dco_gain * $slope * $::trim::cm_lsb * $lsb_gain}]]
+        dt_b  [expr {$dco_gain * $slope * $::trim::cm_lsb * $lsb_gain * $cm_gain}]]
 }
 
 # Real-valued codes that put the die exactly on D = 0.2 at 5.0 pF and 0.8 at 6.5 pF.
@@ -154,6 +156,40 @@ check trim_gain_and_offset {
 
 check trim_gain_minus15_and_offset {
     trim_test::check_landing [trim_test::die lsb_gain 0.85 offset 40e-15]
+}
+
+# The ring-only fit of the kit's cards at ff gave Cm's switched units about 0.57 of their
+# drawn share of the b_out-high step; at mid codes and this offset the 6.5 pF count is full.
+check trim_weak_cm_saturated_start {
+    set model [trim_test::die cm_gain 0.57 offset 500e-15]
+    equal [trim::count_model $model 6.5e-12 256 64] 4096
+    set result [trim_test::check_landing $model]
+    truth {[dict get $result passes] <= 8}
+}
+
+check trim_low_count_zero_start {
+    set model [trim_test::die offset -500e-15]
+    equal [trim::count_model $model 5.0e-12 256 64] 0
+    trim_test::check_landing $model
+}
+
+check trim_cm_scale_half {
+    # half the drawn sensitivity, with and without a Co step between the counts
+    set drawn [expr {3000.0 / 4096 * $::trim::cm_lsb / [trim::farads cm 60]}]
+    set after [expr {round(3000 - 10 * 0.5 * $drawn * 4096)}]
+    near [trim::cm_scale {300 60 3000} [list 300 70 $after] 1.0] 0.5 0.02
+    set co_counts [expr {$::trim::co_lsb / [trim::farads cm 60] * 4096}]
+    set after [expr {round(3000 - 10 * 0.5 * $drawn * 4096 - $co_counts)}]
+    near [trim::cm_scale {300 60 3000} [list 301 70 $after] 1.0] 0.5 0.02
+    # downwards in Cm, twice the drawn sensitivity
+    set after [expr {round(3000 + 10 * 2.0 * $drawn * 4096)}]
+    near [trim::cm_scale {300 60 3000} [list 300 50 $after] 1.0] 2.0 0.05
+}
+
+check trim_cm_scale_kept {
+    equal [trim::cm_scale {300 60 3000} {300 61 2990} 0.7] 0.7
+    equal [trim::cm_scale {300 60 4096} {300 70 3900} 0.7] 0.7
+    equal [trim::cm_scale {300 60 3000} {300 70 0} 0.7] 0.7
 }
 
 check trim_passes_and_counts {

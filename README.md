@@ -46,8 +46,8 @@ reasons.
 | Node 1 off VSS at the DCO clock edge, same runs | 2.887 mV at worst (ff, 0.9 V, 70 C), within 0.8 mV at tt and ss; missed, on pending | R6: 2 mV | as above | as above |
 | Lock from enable, mid codes | cycle 1 and 19 | startup 64 (trimmed) | schematic, kit's cards, trtol 1 | as above, 5.0 and 6.5 pF |
 | Mean DCO period at 6.5 pF, mid codes | 22.6 us (23.2 ms a conversion) | conversion_time 50 ms (trimmed) | schematic, kit's cards, trtol 1 | as above |
-| Offset before trim at 5.0 pF | -2.43 %FS | offset, reported | schematic, stand-in cards | make standin BENCH=trim CORNER=tt |
-| Co and Cm codes to spare | 242 and 56 | co_range, cm_range 1 | schematic, stand-in cards | as above |
+| Offset before trim at 5.0 pF, mid codes | -3.33 %FS at tt, +33.29 %FS at ff; -33.3 %FS at ss (duty clipped at 0, stand-in cards) | offset, reported | schematic, kit's cards, trtol 1 | tclsh tcl/standin.tcl run trim CORNER -cards kit, doc/trim_corners.md section 4 |
+| Co and Cm codes to spare, three process corners | Co 137 and Cm 24 at worst (ff, kit's cards); Co 143 and Cm 25 at ss (stand-in cards) | co_range, cm_range 1 | as above | as above |
 | Whole macro at ss and ff, both loads, codes within range | locked, 256 cycles or more, 0 late b_out changes; duty 0.105 and 0.656 at ss (Co 186, Cm 64), 0.191 and 0.797 at ff (Co 373, Cm 105) | R10, R13 | schematic, stand-in cards, trtol 1 | tcl/standin.tcl run loop_load, doc/whole_macro_timestep.md section 4 |
 | Whole macro at ff, 6.5 pF, Co 364, Cm 111 | locked at cycle 21, duty 0.813, 0 late b_out changes, node 1 1.87 mV off its rail | R10, R13, R6 | schematic, kit's cards, trtol 1 | as above, -cards kit, 10 ms |
 | Duty error of reltol 1e-4 against 1e-5 | 0.0099 %FS | R20: 0.08 %FS | schematic, stand-in cards | make review-tran |
@@ -105,7 +105,8 @@ The CPU figures below come from ngspice's transient analysis time of the named r
 
 | Run | Figure | Source |
 |---|---|---|
-| whole CI run, clean clone, before the loop rows went on pending | 78 minutes wall, the sign-off's spec check 4521 s; its loop bench stopped at 6.351 ms in the 6.5 pF run | 8 cores, shared with other runs |
+| whole CI run, clean clone of the commit that put the stand-in loop bench into CI | 4479 s wall (75 minutes), SIGNOFF OPEN; the sign-off's loop bench stopped again at 6.351 ms in its 6.5 pF run (node en) | 8 cores, shared with other runs |
+| stand-in loop bench at tt in that CI run | span 0.605 (0.172 to 0.777), core power 1.79 uW, 0 late b_out changes, node 1 0.26 mV off its rail, 6.6 CPU-s per DCO cycle | stand-in cards, trtol 1 |
 | whole macro, trtol 1, per DCO cycle | 9.1 s (aim 0.45 s, ceiling 1 s) | kit's cards, tt, 5.0 pF, make loop-corners CARDS=kit |
 | ring-only characterisation of one trim point | 208 s | stand-in cards, tt, make standin BENCH=trim |
 | one trimmed point, estimated from the two above | about 47 CPU-minutes (aim 2.5, ceiling 6) | doc/tran_step.md section 6 |

@@ -5,7 +5,7 @@
 The trim bench (benches/trim.tcl) characterises a die from two ring-only
 runs at 27 C and 1.0 V, fits a period model, and trims both codes on that
 model with the procedure of tcl/trim.tcl. Run by hand at ss and ff, outside
-CI, it failed three ways. Every figure here is from the schematic.
+CI, with the windows and procedure of that time, it failed three ways. Every figure here is from the schematic.
 
 - `tclsh tcl/standin.tcl run trim ss` on the stand-in cards: the operating
   point failed at the first time point ('Timestep too small; initial
@@ -54,20 +54,51 @@ Cm 57, 83, 96, 103, 107, 108, 109, 110, 111. With 20 passes it settled in
 
 ## 3. Fix
 
-Not made yet; the trim at the corners is the next work on the trim bench,
-and until then its rows stand on pending as they were.
+- The windows start after the lines have settled. The b_out step comes at
+  1.3 ms, the b_out-low window opens 0.75 ms after RUN and the b_out-high
+  window 0.3 ms after the step, and each run stops at 1.75 ms. Read from the
+  kit's cards at tt, the DCO period still rose 3 % over the 0.35 ms after the
+  bypass opened, at a time constant near 0.15 ms, the 2 MOhm of each line
+  against the gates of its starvers. Each characterisation costs 1.75 times
+  its CPU before.
+- The first solve leaves Cm as it is when a count reads 0 or the full count,
+  and takes the low-point duty from the high count and the aimed span when
+  the low count reads 0.
+- Each Cm step scales the drawn sensitivity by the one that two passes'
+  counts at 6.5 pF show, less the share of the Co step between them
+  (trim::cm_scale). Steps of under two codes keep the old scale.
+- The stand-in run at ss takes rshunt = 1e12 (`-options rshunt=1e12`), whose
+  1 pA per volt the lines of 2 MOhm and the rings' 300 nA do not feel. It is
+  named in the run's own label.
 
-- The windows start after the lines have settled: the b_out step later,
-  each window longer, or the b_out-high run held from RUN in a run of its
-  own. The cost is CPU per point, counted against the budget of R19.
-- The first solve leaves out a count at 0 or at the full count and starts
-  from a Cm step instead; the refinement takes its sensitivity from the
-  last two counts of each bank (a secant step) rather than from the
-  proportional rule.
-- The stand-in's operating point is an artefact of the cards with the gate
-  current off; a stand-in run that needs rshunt says so in its log, and
-  the bound of the stand-in is measured with and without it at tt.
+tests/test_trim.tcl gained a die whose Cm units carry 0.57 of their drawn
+share of the step, with the full count at mid codes, which the procedure
+before the change left 1.3 codes short of its Cm in 8 passes, a die whose
+low count reads 0 at mid codes, and known answers of the sensitivity scale.
+tests/test_macro.tcl gained a record whose DCO settles only 0.25 ms after
+the step and 0.7 ms after RUN, on which windows that open sooner read the
+unsettled periods.
 
-The loop runs of the note on the whole-macro timestep stop (section 4) use
-codes taken from these fits, Co 364 and Cm 111 at ff and Co 186 and Cm 64
-at ss, only to bring both loads within range; they are not trims.
+## 4. Results
+
+The trim bench was run again on each card set with the changes above, at
+27 C and 1.0 V with each process's capacitor and resistor corner, by
+`tclsh tcl/standin.tcl run trim CORNER` with `-cards kit -options trtol=1` on
+the kit's cards. Every run settled, and the figures are listed below.
+
+| Process | Cards | Offset at mid codes | Trimmed Co, Cm | co_spare | cm_spare | CPU |
+|---|---|---|---|---|---|---|
+| tt | kit, trtol 1 | -3.33 %FS | 245, 57 | 245 | 57 | 840 s |
+| tt | stand-in | -3.64 %FS | 243, 61 | 243 | 61 | 535 s |
+| ss | stand-in, rshunt 1e12 | -33.3 %FS, the duty clipped at 0 | 143, 25 | 143 | 25 | 477 s |
+| ff | kit, trtol 1 | +33.29 %FS | 374, 103 | 137 | 24 | 768 s |
+| ff | stand-in | +33.23 %FS | 365, 108 | 146 | 19 | 561 s |
+
+At tt the two card sets agree within 0.31 %FS of offset and 2 and 4 codes.
+At ff they differ by 9 Co and 5 Cm codes, where the gate current slows the
+rings by about a third (note on the whole-macro timestep stop, section 4).
+The kit's cards stop the ss runs at RUN even with trtol 1 (review benches
+note, section 9). The spare codes are far above the one that the
+specification asks, at these three dies; the mismatch samples and the other
+points of the trim bench are not run yet, and the sign-off's trim bench,
+which keeps the default trtol, still stops on the kit's cards.
