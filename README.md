@@ -108,5 +108,5 @@ The CPU figures below come from ngspice's transient analysis time of the named r
 | whole CI run, clean clone of the commit that put the stand-in loop bench into CI | 4479 s wall (75 minutes), SIGNOFF OPEN; the sign-off's loop bench stopped again at 6.351 ms in its 6.5 pF run (node en) | 8 cores, shared with other runs |
 | stand-in loop bench at tt in that CI run | span 0.605 (0.172 to 0.777), core power 1.79 uW, 0 late b_out changes, node 1 0.26 mV off its rail, 6.6 CPU-s per DCO cycle | stand-in cards, trtol 1 |
 | whole macro, trtol 1, per DCO cycle | 9.1 s (aim 0.45 s, ceiling 1 s) | kit's cards, tt, 5.0 pF, make loop-corners CARDS=kit |
-| ring-only characterisation of one trim point | 208 s | stand-in cards, tt, make standin BENCH=trim |
-| one trimmed point, estimated from the two above | about 47 CPU-minutes (aim 2.5, ceiling 6) | doc/tran_step.md section 6 |
+| ring-only characterisation of one trim point, windows after the lines settle (1.75 ms a run) | 535 s on the stand-in cards, 840 s on the kit's cards with trtol 1 | tt, tclsh tcl/standin.tcl run trim tt, doc/trim_corners.md section 4 |
+| one trimmed point, estimated from the whole-macro run and the 208 s characterisation of that time | about 47 CPU-minutes (aim 2.5, ceiling 6) | doc/tran_step.md section 6 |
