@@ -44,6 +44,8 @@ namespace eval rings {
     variable centres      {}         ;# {array set x y} of every unit gate
     variable column_info  {}         ;# dict: array index -> {x set stage}
     variable unit_count   0
+    variable offsets      {}
+    variable top          grosc_rings
 }
 
 # --------------------------------------------------------------------------
@@ -81,9 +83,9 @@ proc rings::stack {x y a b} {
     }
 }
 
-proc rings::port {layer x y net} {
-    box $x $y $x $y
-    label $net FreeSans 0.5 0 0 0 c $layer
+proc rings::pin {layer x y net} {
+    box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $net c $layer
     port make
 }
 
@@ -107,19 +109,41 @@ proc rings::ntap {x1 y1 x2 y2} {
 # Place one kit MOS centred at cx cy; rotate 90 puts the gate length along y.
 proc rings::mos {type name w l cx cy rotate args} {
     variable unit_count
+    variable offsets
+    variable top
     incr unit_count
     box 0 0 0 0
     magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf 1 guard 0 \
         viasrc 0 viadrn 0 {*}$args
     select cell $name
-    if {$rotate} {rotate 90}
+    set def [instance list celldef $name]
+
+    # Gate centre against the bounding box centre, which differ where a
+    # device has its gate contact on one side only.
+    if {![dict exists $offsets $def]} {
+        load $def
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        box $x1 $y1 $x2 $y2
+        select area $type
+        lassign [select bbox] g1 h1 g2 h2
+        dict set offsets $def [list [expr {($g1 + $g2 - $x1 - $x2) / 2.0}] \
+            [expr {($h1 + $h2 - $y1 - $y2) / 2.0}]]
+        load $top
+        select cell $name
+    }
+    lassign [dict get $offsets $def] dx dy
+    if {$rotate} {
+        rotate 90
+        lassign [list [expr {-$dy}] $dx] dx dy
+    }
     lassign [box values] x1 y1 x2 y2
     set bw [expr {$x2 - $x1}]
     set bh [expr {$y2 - $y1}]
-    move to [expr {$cx - $bw / 2.0}] [expr {$cy - $bh / 2.0}]
+    move to [expr {$cx - $dx - $bw / 2.0}] [expr {$cy - $dy - $bh / 2.0}]
     lassign [box values] x1 y1 x2 y2
     select clear
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+    return [list [expr {($x1 + $x2) / 2.0 + $dx}] [expr {($y1 + $y2) / 2.0 + $dy}]]
 }
 
 # A series stack of n units along y, bottom diffusion edge at y0. Returns
@@ -170,10 +194,8 @@ proc rings::column_x {array i} {
     return [expr {$sign * ($a * $nmos_pitch + $extra * $tie_extra)}]
 }
 
+# Centre of the substrate tie in column gap i (a half-integer index)
 proc rings::tie_x {i} {
-    # centre of the tie that sits in gap g (between |i| = floor(g) and ceil)
-    variable nmos_pitch
-    variable tie_extra
     set a [expr {abs($i)}]
     set inner [column_x nmos [expr {int(floor($a))}]]
     set outer [column_x nmos [expr {int(ceil($a))}]]
@@ -285,7 +307,6 @@ proc rings::nmos_array {} {
     foreach set {SCO DCO} {
         set xs [lsort -real [dict get $load_x $set]]
         set off [dict get $strap_offset $set]
-        set nodes [list]
         for {set k 1} {$k < 10} {incr k} {
             set yn [expr {$y0 + $k * $unit_pitch + $off}]
             hwire metal3 [lindex $xs 0] [lindex $xs end] $yn 0.34
@@ -571,7 +592,17 @@ proc rings::resets {set x0} {
         set ux [expr {$s * ($x0 + 3.0 * $k)}]
         set y [expr {$type eq "pmos" ? $psw_y : $nsw_y}]
         set c [expr {$l == 0.5 ? 0.44 : 0.285}]
-        mos $type xr_${tag}_$node $w $l $ux $y 0
+        # The kit's gate contact on a minimum device fails M1.b against the
+        # source and drain contacts, so the gate leaves on poly instead.
+        mos $type xr_${tag}_$node $w $l $ux $y 0 topc 0 botc 0
+        set dir [expr {$type eq "pmos" ? 1 : -1}]
+        set edge [expr {$y + $dir * $w / 2.0}]
+        set pad [expr {$edge + $dir * 0.6}]
+        rect poly [expr {$ux - $l / 2.0}] $edge [expr {$ux + $l / 2.0}] $pad
+        rect poly [expr {$ux - 0.18}] [expr {$pad - 0.18}] [expr {$ux + 0.18}] [expr {$pad + 0.18}]
+        rect metal1 [expr {$ux - 0.18}] [expr {$pad - 0.18}] [expr {$ux + 0.18}] [expr {$pad + 0.18}]
+        rect pc [expr {$ux - 0.1}] [expr {$pad - 0.1}] [expr {$ux + 0.1}] [expr {$pad + 0.1}]
+        stack $ux $pad 1 2
 
         # supply on the outer side, node on the inner side
         set h [expr {$w < 0.3 ? 0.32 : $w - 0.14}]
@@ -588,14 +619,8 @@ proc rings::resets {set x0} {
 
         # gate to its bus on metal3
         set yb [dict get $bus $gate]
-        set ystart [expr {$type eq "pmos" ? $y + 0.3 : $y - 0.3}]
-        vwire metal2 $ux $ystart $yb 0.2
+        vwire metal2 $ux $pad $yb 0.3
         stack $ux $yb 2 3
-
-        # The unused gate contact's metal2 is below the minimum area.
-        set yother [expr {$type eq "pmos" ? $y - 1.0 : $y + 1.0}]
-        set ynear  [expr {$type eq "pmos" ? $y - 0.3 : $y + 0.3}]
-        vwire metal2 $ux $ynear $yother 0.2
         lappend xs $ux
         dict set ends node$node $xnode
         incr k
@@ -644,9 +669,9 @@ proc rings::dummies {set x0} {
 
 proc rings::draw {} {
     variable nwell_low
-    variable side_start
     variable ptap_mid_y
     variable ntap_low_y
+    variable pmos_bottom
     set xn [nmos_array]
     set xp [pmos_array]
     set tie_column 137.5
@@ -674,6 +699,19 @@ proc rings::draw {} {
     ntap [expr {-$xw + 0.5}] [expr {$ntap_low_y - 0.15}] [expr {$xw - 0.5}] [expr {$ntap_low_y + 0.15}]
     foreach x [list [expr {-$xn}] $xn] {
         ptap [expr {$x - 0.15}] 100.0 [expr {$x + 0.15}] [expr {$ptap_mid_y + 0.15}]
+    }
+
+    # ports
+    pin metal1 0.0 -1.7 VSS
+    pin metal1 0.0 [expr {$pmos_bottom + 10.98 + 10.68 + 1.6}] VDD
+    pin metal3 0.0 -5.0 IBIAS
+    pin metal3 -60.0 -3.0 NBS
+    pin metal3 60.0 -4.0 NBD
+    pin metal3 -60.0 166.5 PBS
+    pin metal3 60.0 167.5 PBD
+    foreach set {SCO DCO} net {SENSE DTOP} {
+        lassign [dict get $ends $set node1] from to yn
+        pin metal5 $from $yn $net
     }
     return $ends
 }

@@ -1,0 +1,90 @@
+# Layout of the rings and the shared mirror (first cut)
+
+## 1. Design
+
+The cell grosc_rings holds the SCO and DCO rings and the shared bias mirror of grosc_core, without the Co and Cm banks. It is drawn by the procedures of layout/rings.tcl (namespace rings), which place the kit's devices through magic::gencell and paint every wire, and layout/rings_cells.tcl writes it to build/layout/grosc_rings.gds and grosc_rings.mag. DTOP, node 1 of the DCO, is a port where the banks attach, as SENSE is for the sensor.
+
+The starvers of both rings and the mirror's diodes sit in two arrays on the centre line (x = 0), NMOS below and PMOS above. Every starver is a stack of 10 um long units, and each stack is drawn as one column: ten 3.8/10 um NMOS units or two 6/10 um PMOS units in series, joined by Metal1 between their contacts, with the gates strapped on Metal2 along both sides. The loaded stage has k = 6 stacks a side, as drawn in its schematic, so a ring owns ten columns per array: six for stage_load and one for each of stages 2 to 5. The intermediate nodes of stage_load's six stacks are joined by Metal3 straps across the array, so that the layout has the schematic's six-finger devices.
+
+The rest of each ring is mirrored about the centre line, SCO to the left and DCO to the right, drawn by the same procedures with the sign of x reversed. Outward from the arrays follow the stage switches (stage_load's six 1/1 um pairs, then one pair for each of stages 2 to 5), the reset devices on nodes 1 to 5, and the four 1 pF cap_cmim dummies on nodes 2 to 5.
+
+## 2. Floorplan
+
+The bands of the cell are listed below from the bottom, with their heights in the cell's own coordinates.
+
+| Band | y range (um) | Contents |
+|---|---|---|
+| gate buses | -5.2 to -2.8 | NBS, NBD and IBIAS on Metal3 |
+| VSS bus | -1.8 to -0.8 | Metal1 over a substrate tie |
+| NMOS array | 0 to 109.5 | 23 columns of ten 3.8/10 um units |
+| NMOS tracks | 111.0 to 118.2 | one Metal3 track per stage and ring, to the stage switches |
+| switch band | 119.3 to 129.9 | tie strip, stage switches, reset devices, ring nodes on Metal5 (the reset gates' RUN bus lies at 131.6, outside the tracks) |
+| PMOS tracks | 131.0 to 138.2 | one Metal3 track per stage and ring |
+| NWell tie | 139.6 | full width, VDD |
+| PMOS array | 141.5 to 163.2 | 23 columns of two 6/10 um units |
+| VDD bus | 164.8 | Metal1 over an NWell tie |
+| gate buses | 166.5 to 168.5 | PBS, PBD and the PMOS diode node on Metal3 |
+
+The dummy capacitors stand below the switch band beyond |x| = 138.5 um, each bottom plate tied to a substrate-tie column at |x| = 137.5 um, and each top plate reaches its node on TopMetal1.
+
+## 3. Common-centroid arrays
+
+Both arrays use the same assignment of columns, listed below by column index from left to right. S is an SCO column, D a DCO column, L marks a column of stage_load and a digit the stage that owns the column, B is the mirror diode (MD1 to MD10 in the NMOS array, MQ1 and MQ2 in the PMOS array) and X is a dummy with every terminal on its supply.
+
+```
+index  -11 -10  -9  -8  -7  -6  -5  -4  -3  -2  -1   0   1   2   3   4   5   6   7   8   9  10  11
+unit     X  DL  SL  S4  D5  DL  SL  S2  D3  DL  SL   B  SL  DL  D2  S3  SL  DL  D4  S5  SL  DL   X
+NMOS  T   T               T               T               T               T               T    T
+```
+
+In the NMOS array a substrate tie runs the full height of the array in the gaps marked T (between columns 2 and 3, 6 and 7, 10 and 11 on each side, and at both edges), so that every N+ area lies within 20 um of a tie. The NMOS column pitch is 5.0 um, widened by 2.0 um where a tie sits. The PMOS columns stand at a 7.2 um pitch and are tied by the full-width NWell ties above and below them. Every column of a set spans the same rows, so the sets can differ only along x, and each set is symmetric about x = 0.
+
+The script prints the centroid of every set from the placed devices' gates. The offsets it printed on the last run are listed below.
+
+| Array | Sets | dx (um) | dy (um) | Units |
+|---|---|---|---|---|
+| NMOS | SCO against DCO | 0.0000 | 0.0000 | 100, 100 |
+| NMOS | SCO against diode | 0.0000 | 0.0000 | 100, 10 |
+| NMOS | DCO against diode | 0.0000 | 0.0000 | 100, 10 |
+| PMOS | SCO against DCO | 0.0000 | 0.0000 | 20, 20 |
+| PMOS | SCO against diode | 0.0000 | 0.0000 | 20, 2 |
+| PMOS | DCO against diode | 0.0000 | 0.0000 | 20, 2 |
+
+## 4. Results
+
+The figures below come from the drawn layout of this first cut. The cell measures 361.74 um by 173.90 um (62,907 um2), of which the NMOS array takes about 130 um by 110 um and the PMOS array about 168 um by 22 um.
+
+The layout was written, checked and compared by the commands below, run from the project root with PDK_ROOT=/opt/pdk.
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/rings_cells.tcl
+$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/layout/grosc_rings.gds \
+    --topcell=grosc_rings --mp=1 --density_thr=1 --no_density --run_dir=RUN_DIR
+signoff run build/layout/rings/rings_check.toml --only drc,lvs
+```
+
+The configuration build/layout/rings/rings_check.toml is of kind analog on ihp-sg13g2, lists the cell grosc_rings with layout build/layout/{cell}.gds and takes as schematic build/layout/grosc_rings_reference.spice. That netlist is written by layout/rings_cells.tcl on every run from the built leaf netlists and the ring and grosc_core levels, with the two bank instances and the estimated wire loads removed and DTOP made a port.
+
+The results of both checks are listed below.
+
+| Check | Result |
+|---|---|
+| kit KLayout deck, main and extra rules, no density, one thread | 0 errors in every rule |
+| signoff drc | pass, 0 errors |
+| signoff lvs | fail: the ports EN, STAP, STAPB, DTAP, DTAPB and RUN have no label, because the bias and the tap buffers are not drawn |
+
+During the work a flat Magic extraction of the arrays and stage switches (before the reset devices and capacitors were added) showed 100 NMOS units on each ring's NB net, 20 PMOS units on each PB net, 10 diode units on IBIAS, 2 on the PMOS diode node, each stage's switch gates on the previous stage's output, and every NMOS body on one net and every PMOS body on another. It was not compared by netgen.
+
+## 5. Not drawn yet
+
+The parts of the reference netlist that this cut leaves out are listed below.
+
+| Part | State |
+|---|---|
+| tapbuf, both rings | not drawn, so STAP, STAPB, DTAP and DTAPB have no port |
+| bias: MM branch (ten 1.27/10 um NMOS), EN gating, timer with its 5 pF cap_cmim and sink, both Schmitt stages, RUN and RUNB drivers, bypass switches | not drawn |
+| bias: four 2 MOhm rhigh line resistors | not drawn; they need EXTBlock and nSD added to Magic's GDS, and their interleaving between the rings is still to be placed |
+| RUN and RUNB | each side's reset gates reach a Metal3 bus of their own, not yet joined to each other or to a driver |
+| line connections | NBS, NBD, PBS and PBD are the arrays' gate buses and reach the rings only inside the arrays; the diode buses are separate until the resistors join them |
+
+The 5 pF timer capacitor is 57.7 um square, beyond the 30 um that the kit's Magic generator draws in one piece, and netgen merges parallel cap_cmim devices by area and perimeter, so a split capacitor does not match the schematic's single device. It needs either a single drawn device or a schematic change before LVS can pass.
