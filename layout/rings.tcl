@@ -223,6 +223,31 @@ proc rings::side_of {set} {
     return [expr {$set eq "SCO" ? -1 : 1}]
 }
 
+# A loaded-stage column's node YN lifted to its ring's Metal3 strap, OFFSET above
+proc rings::load_drop {cx yn offset} {
+    stack $cx $yn 1 2
+    vwire metal2 $cx $yn [expr {$yn + $offset}] 0.3
+    stack $cx [expr {$yn + $offset}] 2 3
+}
+
+# Straps joining the COUNT intermediate nodes of each ring's loaded-stage columns
+proc rings::load_straps {load_x strap_offset y0 count} {
+    variable unit_pitch
+    foreach set {SCO DCO} {
+        set xs [lsort -real [dict get $load_x $set]]
+        set offset [dict get $strap_offset $set]
+        for {set k 1} {$k <= $count} {incr k} {
+            hwire metal3 [lindex $xs 0] [lindex $xs end] [expr {$y0 + $k * $unit_pitch + $offset}] 0.34
+        }
+    }
+}
+
+proc rings::gate_buses {gate_bus xedge} {
+    foreach {set yb} $gate_bus {
+        hwire metal3 [expr {-$xedge}] $xedge $yb 0.4
+    }
+}
+
 proc rings::nmos_array {} {
     variable assignment
     variable nmos_bottom
@@ -291,32 +316,16 @@ proc rings::nmos_array {} {
                 stack $cx $yt 2 3
                 if {$stage eq "load"} {
                     dict lappend load_x $set $cx
-                    set off [dict get $strap_offset $set]
                     for {set k 1} {$k < 10} {incr k} {
-                        set yn [lindex $nodes $k]
-                        stack $cx $yn 1 2
-                        vwire metal2 $cx $yn [expr {$yn + $off}] 0.3
-                        stack $cx [expr {$yn + $off}] 2 3
+                        load_drop $cx [lindex $nodes $k] [dict get $strap_offset $set]
                     }
                 }
             }
         }
     }
 
-    # straps joining the intermediate nodes of the loaded stage's columns
-    foreach set {SCO DCO} {
-        set xs [lsort -real [dict get $load_x $set]]
-        set off [dict get $strap_offset $set]
-        for {set k 1} {$k < 10} {incr k} {
-            set yn [expr {$y0 + $k * $unit_pitch + $off}]
-            hwire metal3 [lindex $xs 0] [lindex $xs end] $yn 0.34
-        }
-    }
-
-    # gate buses
-    foreach {set yb} $gate_bus {
-        hwire metal3 [expr {-$xedge}] $xedge $yb 0.4
-    }
+    load_straps $load_x $strap_offset $y0 9
+    gate_buses $gate_bus $xedge
     return $xedge
 }
 
@@ -389,26 +398,14 @@ proc rings::pmos_array {} {
                 stack $cx $yt 2 3
                 if {$stage eq "load"} {
                     dict lappend load_x $set $cx
-                    set off [dict get $strap_offset $set]
-                    set yn [lindex $nodes 1]
-                    stack $cx $yn 1 2
-                    vwire metal2 $cx $yn [expr {$yn + $off}] 0.3
-                    stack $cx [expr {$yn + $off}] 2 3
+                    load_drop $cx [lindex $nodes 1] [dict get $strap_offset $set]
                 }
             }
         }
     }
 
-    foreach set {SCO DCO} {
-        set xs [lsort -real [dict get $load_x $set]]
-        set off [dict get $strap_offset $set]
-        set yn [expr {$y0 + $unit_pitch + $off}]
-        hwire metal3 [lindex $xs 0] [lindex $xs end] $yn 0.34
-    }
-
-    foreach {set yb} $gate_bus {
-        hwire metal3 [expr {-$xedge}] $xedge $yb 0.4
-    }
+    load_straps $load_x $strap_offset $y0 1
+    gate_buses $gate_bus $xedge
     return $xedge
 }
 
