@@ -114,11 +114,11 @@ def farthest_corner(nplus, ties):
     return worst, where
 
 
-def latchup(layout, cell):
-    activ = shapes(layout, cell, ACTIV)
-    psd = shapes(layout, cell, PSD)
-    nsd_block = shapes(layout, cell, NSD_BLOCK)
-    no_pwell = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
+def latchup(layout, regions):
+    activ = regions[ACTIV]
+    psd = regions[PSD]
+    nsd_block = regions[NSD_BLOCK]
+    no_pwell = regions[NWELL] + regions[PWELL_BLOCK]
 
     # N+ and P+ as the kit's deck derives them. Activ outside pSD and
     # nSD:block is N+ whatever nSD says, because N+ is the default implant,
@@ -156,11 +156,11 @@ def latchup(layout, cell):
 # Wide-metal spacing
 # --------------------------------------------------------------------------
 
-def wide_space(layout, cell):
+def wide_space(layout, regions):
     count = 0
     worst = None
     for name, spec, rules in WIDE_RULES:
-        metal = shapes(layout, cell, spec)
+        metal = regions[spec]
         if metal.is_empty():
             print(f"wide_space: no {name}, nothing to judge")
             continue
@@ -205,12 +205,13 @@ def main(arguments):
     layout, cell = load(arguments[0], arguments[1] if len(arguments) == 2 else None)
 
     layers = [ACTIV, NSD_BLOCK, PSD, NWELL, PWELL_BLOCK] + [spec for _, spec, _ in WIDE_RULES]
-    if all(shapes(layout, cell, spec).is_empty() for spec in layers):
+    regions = {spec: shapes(layout, cell, spec) for spec in layers}
+    if all(region.is_empty() for region in regions.values()):
         raise CannotRun(f"cell {cell.name} holds no shape on Activ, the wells or the metals")
 
     print(f"rules: {arguments[0]} cell {cell.name}")
-    violations = latchup(layout, cell)
-    violations += wide_space(layout, cell)
+    violations = latchup(layout, regions)
+    violations += wide_space(layout, regions)
     return 1 if violations else 0
 
 
