@@ -28,6 +28,28 @@ build/netlist/%.spice: cells/%.sch cells/%.sym xschemrc $(wildcard symbols/*.sym
 	@! grep -q -e 'IS MISSING' -e '^?' $@ || { echo "netlist of $* is incomplete"; rm -f $@; exit 1; }
 
 # --------------------------------------------------------------------------
+# Layout
+# --------------------------------------------------------------------------
+
+# grosc_core with its rings and banks into build/layout/, with the
+# reference netlist and a DRC and LVS configuration of its own under
+# build/layout/core/; the PNG in doc/plots/ is made from that GDS.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LYP     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: layout layout-check layout-png
+
+layout: netlist
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core_cells.tcl </dev/null
+
+layout-check: layout
+	signoff run build/layout/core/core_check.toml --only drc,lvs
+
+layout-png: layout
+	klayout -zz -r layout/plot_layout.py -rd gds=build/layout/grosc_core.gds \
+	    -rd png=doc/plots/grosc_core_layout.png -rd lyp=$(LYP)
+
+# --------------------------------------------------------------------------
 # Benches, tests and sign-off
 # --------------------------------------------------------------------------
 
@@ -59,13 +81,20 @@ clean:
 # copy to run instead), runs REVIEW_JOBS ngspice at a time (2 unless set)
 # and builds the stand-in cards in STANDIN_CARDS, so two benches at once
 # need two STANDIN_CARDS folders.
-.PHONY: review-r3 review-bias standin-bound review-tran
+.PHONY: review-r2 review-r3 review-bias standin-bound review-tran
 
 review-r1: netlist
 	tclsh benches/r1_ring.tcl tt ss ff ss_high ff_low
 
 review-r3: netlist
 	tclsh benches/r3_coupling.tcl a b c
+
+# The ring ratio of mismatch samples at 0, 27 and 70 C; R2_SAMPLES lists
+# the samples run (1 to 20 unless set).
+R2_SAMPLES :=
+
+review-r2: netlist
+	tclsh benches/r2_ratio.tcl $(R2_SAMPLES)
 
 review-bias: netlist
 	tclsh benches/bias_lines.tcl
@@ -129,6 +158,15 @@ tool-stop:
 # its own copy of the cards, since a build replaces the folder. Too long for CI.
 CARDS   := standin
 OPTIONS :=
+
+# The cell decks at the crossings of the corner ranges, two at once, on the
+# kit's cards; CROSSINGS names cells or crossings to run (all unless set).
+.PHONY: crossings
+
+CROSSINGS :=
+
+crossings: netlist
+	tclsh benches/crossings.tcl $(CROSSINGS)
 
 .PHONY: loop-corners
 loop-corners: netlist

@@ -21,6 +21,8 @@ namespace eval decks {
         ff      {mos ff res bcs cap bcs vdd 1.1 temp 70 vddl 1.32 run_by 0.29e-3}
         ss_high {mos ss res wcs cap wcs vdd 1.1 temp 0  vddl 1.32 run_by 0.585e-3}
         ff_low  {mos ff res bcs cap bcs vdd 0.9 temp 70 vddl 1.08 run_by 0.255e-3}
+        ff_wcs  {mos ff res wcs cap wcs vdd 1.1 temp 70 vddl 1.32 run_by 0.36e-3}
+        ss_bcs  {mos ss res bcs cap bcs vdd 0.9 temp 0  vddl 1.08 run_by 0.48e-3}
     }
 }
 source [file join $decks::root tcl review.tcl]
@@ -91,16 +93,28 @@ proc decks::label {cards} {
 # Deck pieces
 # --------------------------------------------------------------------------
 
+# A corner with a sample key draws that mismatch sample, its seed the
+# sample's number, from the mismatch sections of the MOS, RES and CAP cards.
 proc decks::header {title corner cards {reltol 1e-4}} {
     variable trtol
     set folder [expr {$cards eq "standin" ? [standin_folder] : [kit_folder]}]
     label $cards
+    set suffix ""
+    set seed   ""
+    if {[dict exists $corner sample] && [dict get $corner sample] ne ""} {
+        set sample [dict get $corner sample]
+        if {![string is integer -strict $sample] || $sample < 1} {
+            error "sample must be a positive integer, not \"$sample\""
+        }
+        set suffix _mismatch
+        set seed " seed=$sample"
+    }
     return [list "* $title" \
-        ".lib [file join $folder cornerMOSlv.lib] mos_[dict get $corner mos]" \
-        ".lib [file join $folder cornerRES.lib] res_[dict get $corner res]" \
-        ".lib [file join $folder cornerCAP.lib] cap_[dict get $corner cap]" \
+        ".lib [file join $folder cornerMOSlv.lib] mos_[dict get $corner mos]$suffix" \
+        ".lib [file join $folder cornerRES.lib] res_[dict get $corner res]$suffix" \
+        ".lib [file join $folder cornerCAP.lib] cap_[dict get $corner cap]$suffix" \
         ".lib [file join $folder cornerDIO.lib] dio_[dict get $corner mos]" \
-        ".option reltol=$reltol method=gear trtol=$trtol" \
+        ".option reltol=$reltol method=gear trtol=$trtol$seed" \
         ".temp [dict get $corner temp]" \
         ".param vdd = [dict get $corner vdd]" \
         ".param vddl = [dict get $corner vddl]"]

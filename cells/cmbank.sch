@@ -19,7 +19,8 @@ T {a wider switch leaks more than its 0.63 nA at ff, 70 C while b_out is low} 60
 C {sg13g2_pr/cap_cmim.sym} 500 -100 0 0 {name=C1 model=cap_cmim w=1.947e-6 l=1.947e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -130 0 0 {name=l7 lab=TOP}
 C {lab_pin.sym} 500 -70 0 0 {name=l8 lab=b0}
-T {6 fF, square: 6 fF LSB} 530 -110 0 0 0.2 0.2 {}
+T {6 fF unit, square: 6 fF LSB} 530 -110 0 0 0.2 0.2 {}
+T {bit k is 2^k units of bit 0, as drawn: LVS adds the units' areas and perimeters} 500 -200 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 520 60 0 1 {name=MN1A w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 500 30 0 0 {name=l9 lab=b0}
 C {lab_pin.sym} 540 60 0 1 {name=l10 lab=CM0}
@@ -30,10 +31,10 @@ C {lab_pin.sym} 500 150 0 0 {name=l13 lab=s0}
 C {lab_pin.sym} 540 180 0 1 {name=l14 lab=CM0}
 C {lab_pin.sym} 500 210 0 0 {name=l15 lab=bf}
 C {lab_pin.sym} 500 180 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C2 model=cap_cmim w=2.776e-6 l=2.776e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 -100 0 0 {name=C2 model=cap_cmim w=1.947e-6 l=1.947e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 1000 -130 0 0 {name=l17 lab=TOP}
 C {lab_pin.sym} 1000 -70 0 0 {name=l18 lab=b1}
-T {12 fF, square} 1030 -110 0 0 0.2 0.2 {}
+T {12 fF, 2 units} 1030 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 1020 60 0 1 {name=MN2A w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 1000 30 0 0 {name=l19 lab=b1}
 C {lab_pin.sym} 1040 60 0 1 {name=l20 lab=CM1}
@@ -44,10 +45,10 @@ C {lab_pin.sym} 1000 150 0 0 {name=l23 lab=s1}
 C {lab_pin.sym} 1040 180 0 1 {name=l24 lab=CM1}
 C {lab_pin.sym} 1000 210 0 0 {name=l25 lab=bf}
 C {lab_pin.sym} 1000 180 0 0 {name=l26 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C3 model=cap_cmim w=3.947e-6 l=3.947e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 -100 0 0 {name=C3 model=cap_cmim w=1.947e-6 l=1.947e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 1500 -130 0 0 {name=l27 lab=TOP}
 C {lab_pin.sym} 1500 -70 0 0 {name=l28 lab=b2}
-T {24 fF, square} 1530 -110 0 0 0.2 0.2 {}
+T {24 fF, 4 units} 1530 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 1520 60 0 1 {name=MN3A w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 1500 30 0 0 {name=l29 lab=b2}
 C {lab_pin.sym} 1540 60 0 1 {name=l30 lab=CM2}
@@ -58,10 +59,10 @@ C {lab_pin.sym} 1500 150 0 0 {name=l33 lab=s2}
 C {lab_pin.sym} 1540 180 0 1 {name=l34 lab=CM2}
 C {lab_pin.sym} 1500 210 0 0 {name=l35 lab=bf}
 C {lab_pin.sym} 1500 180 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2000 -100 0 0 {name=C4 model=cap_cmim w=5.604e-6 l=5.604e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 -100 0 0 {name=C4 model=cap_cmim w=1.947e-6 l=1.947e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 2000 -130 0 0 {name=l37 lab=TOP}
 C {lab_pin.sym} 2000 -70 0 0 {name=l38 lab=b3}
-T {48 fF, square} 2030 -110 0 0 0.2 0.2 {}
+T {48 fF, 8 units} 2030 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 2020 60 0 1 {name=MN4A w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 2000 30 0 0 {name=l39 lab=b3}
 C {lab_pin.sym} 2040 60 0 1 {name=l40 lab=CM3}
@@ -72,28 +73,28 @@ C {lab_pin.sym} 2000 150 0 0 {name=l43 lab=s3}
 C {lab_pin.sym} 2040 180 0 1 {name=l44 lab=CM3}
 C {lab_pin.sym} 2000 210 0 0 {name=l45 lab=bf}
 C {lab_pin.sym} 2000 180 0 0 {name=l46 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=C5 model=cap_cmim w=7.947e-6 l=7.947e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 -100 0 0 {name=C5 model=cap_cmim w=1.947e-6 l=1.947e-6 m=16 spiceprefix=X}
 C {lab_pin.sym} 2500 -130 0 0 {name=l47 lab=TOP}
 C {lab_pin.sym} 2500 -70 0 0 {name=l48 lab=b4}
-T {96 fF, square} 2530 -110 0 0 0.2 0.2 {}
+T {96 fF, 16 units} 2530 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 2520 60 0 1 {name=MN5 w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 2500 30 0 0 {name=l49 lab=b4}
 C {lab_pin.sym} 2540 60 0 1 {name=l50 lab=CM4}
 C {lab_pin.sym} 2500 90 0 0 {name=l51 lab=bf}
 C {lab_pin.sym} 2500 60 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C6 model=cap_cmim w=11.261e-6 l=11.261e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3000 -100 0 0 {name=C6 model=cap_cmim w=1.947e-6 l=1.947e-6 m=32 spiceprefix=X}
 C {lab_pin.sym} 3000 -130 0 0 {name=l53 lab=TOP}
 C {lab_pin.sym} 3000 -70 0 0 {name=l54 lab=b5}
-T {192 fF, square} 3030 -110 0 0 0.2 0.2 {}
+T {192 fF, 32 units} 3030 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 3020 60 0 1 {name=MN6 w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 3000 30 0 0 {name=l55 lab=b5}
 C {lab_pin.sym} 3040 60 0 1 {name=l56 lab=CM5}
 C {lab_pin.sym} 3000 90 0 0 {name=l57 lab=bf}
 C {lab_pin.sym} 3000 60 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3500 -100 0 0 {name=C7 model=cap_cmim w=15.947e-6 l=15.947e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3500 -100 0 0 {name=C7 model=cap_cmim w=1.947e-6 l=1.947e-6 m=64 spiceprefix=X}
 C {lab_pin.sym} 3500 -130 0 0 {name=l59 lab=TOP}
 C {lab_pin.sym} 3500 -70 0 0 {name=l60 lab=b6}
-T {384 fF, square} 3530 -110 0 0 0.2 0.2 {}
+T {384 fF, 64 units} 3530 -110 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 3520 60 0 1 {name=MN7 w=0.15e-6 l=0.13e-6}
 C {lab_pin.sym} 3500 30 0 0 {name=l61 lab=b6}
 C {lab_pin.sym} 3540 60 0 1 {name=l62 lab=CM6}

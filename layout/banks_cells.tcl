@@ -9,15 +9,18 @@ set out [file normalize [file join $here .. build layout]]
 file mkdir [file join $out banks]
 cd [file join $out banks]
 
+# Stale views would be read back under the new drawing
+foreach view [glob -nocomplain *.mag] {
+    file delete $view
+}
+
 foreach bank {cobank cmbank} {
     load $bank -force
-    set map [banks::$bank]
+    lassign [banks::$bank] cells half_rows
     load $bank
     gds write [file join $out $bank.gds]
-    set spec [set banks::$bank]
     set handle [open $bank.map w]
-    puts $handle [banks::text_map $map \
-        [expr {([dict get $spec columns] - 1) / 2}] [expr {([dict get $spec rows] - 1) / 2}]]
+    puts $handle [banks::text_map $cells $half_rows]
     close $handle
 }
 

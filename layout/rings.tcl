@@ -45,7 +45,11 @@ namespace eval rings {
     variable column_info  {}         ;# dict: array index -> {x set stage}
     variable unit_count   0
     variable offsets      {}
+    variable reaches      {}         ;# def -> contact centre from gate centre
+    variable reach        0.0        ;# of the device placed last
+    variable probes       {}         ;# type/w/l -> contact offset
     variable top          grosc_rings
+    variable bands        {}         ;# name, bottom and top y of the upper bands
 }
 
 # --------------------------------------------------------------------------
@@ -83,6 +87,12 @@ proc rings::stack {x y a b} {
     }
 }
 
+# TopVia1 at x y. Magic draws its 0.42 um cut 0.1 um inside the painted
+# area, so a smaller area gives no cut at all in the GDS.
+proc rings::topvia {x y} {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+}
+
 proc rings::pin {layer x y net} {
     box [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $net c $layer
@@ -91,12 +101,14 @@ proc rings::pin {layer x y net} {
 
 # Substrate tie strip: psc core, psd around, metal1 on top
 proc rings::ptap {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect psd  [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect psc  $x1 $y1 $x2 $y2
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
 proc rings::ntap {x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
     rect nsd  [expr {$x1 - 0.07}] [expr {$y1 - 0.07}] [expr {$x2 + 0.07}] [expr {$y2 + 0.07}]
     rect nsc  $x1 $y1 $x2 $y2
     rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
@@ -110,6 +122,8 @@ proc rings::ntap {x1 y1 x2 y2} {
 proc rings::mos {type name w l cx cy rotate args} {
     variable unit_count
     variable offsets
+    variable reaches
+    variable reach
     variable top
     incr unit_count
     box 0 0 0 0
@@ -129,10 +143,14 @@ proc rings::mos {type name w l cx cy rotate args} {
         lassign [select bbox] g1 h1 g2 h2
         dict set offsets $def [list [expr {($g1 + $g2 - $x1 - $x2) / 2.0}] \
             [expr {($h1 + $h2 - $y1 - $y2) / 2.0}]]
+        select area [string index $type 0]diffc
+        lassign [select bbox] c1 d1 c2 d2
+        dict set reaches $def [expr {($c2 - $c1) / 2.0 - 0.08}]
         load $top
         select cell $name
     }
     lassign [dict get $offsets $def] dx dy
+    set reach [dict get $reaches $def]
     if {$rotate} {
         rotate 90
         lassign [list [expr {-$dy}] $dx] dx dy
@@ -654,10 +672,593 @@ proc rings::dummies {set x0} {
         hwire metal6 [expr {$cx + $s * ($half - 1.5)}] [expr {$xt + $s * 0.9}] $cy 2.0
         vwire metal6 $xt [expr {$cy - 1.0}] [expr {$yn + 0.9}] 1.8
         rect metal5 [expr {$xt - 0.5}] [expr {$yn - 0.45}] [expr {$xt + 0.5}] [expr {$yn + 0.45}]
-        rect via5 [expr {$xt - 0.21}] [expr {$yn - 0.21}] [expr {$xt + 0.21}] [expr {$yn + 0.21}]
+        topvia $xt $yn
         dict set ends node$node $xt
     }
     return $ends
+}
+
+# --------------------------------------------------------------------------
+# Device blocks: rows of devices, one Metal3 track per net and channel
+# --------------------------------------------------------------------------
+
+# Via from metal a to a+1 at x y. Each metal is a 0.26 um wire end, drawn
+# along y where its letter in dirs is v and along x where it is h.
+proc rings::cut {a x y dirs} {
+    set metals {- metal1 metal2 metal3 metal4 metal5}
+    set vias   {- via1 via2 via3 via4}
+    foreach m [list $a [expr {$a + 1}]] dir [split $dirs {}] {
+        if {$dir eq "v"} {
+            rect [lindex $metals $m] [expr {$x - 0.13}] [expr {$y - 0.2}] [expr {$x + 0.13}] [expr {$y + 0.2}]
+        } else {
+            rect [lindex $metals $m] [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
+        }
+    }
+    rect [lindex $vias $a] [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Contact offset of a device size, found by drawing it once aside
+proc rings::reach_of {type w l} {
+    variable reach
+    variable probes
+    set key $type/$w/$l
+    if {![dict exists $probes $key]} {
+        mos $type probe $w $l -500 -500 0 topc 0 botc 0
+        select cell probe
+        delete
+        select clear
+        dict set probes $key $reach
+    }
+    return [dict get $probes $key]
+}
+
+# One device of a row at u (x = s * u), its gate edge on the row line
+# yedge: NMOS above the line with the gate pad below, PMOS the other way.
+# Returns {x_left x_right y_contact x_gate y_pad}, left and right along u.
+proc rings::row_device {type name w l s u yedge} {
+    variable reach
+    set dir [expr {$type eq "nmos" ? 1 : -1}]
+    set cy [expr {$yedge + $dir * $w / 2.0}]
+    lassign [mos $type $name $w $l [expr {$s * $u}] $cy 0 topc 0 botc 0] gx gy
+    set c $reach
+    set pad [expr {$yedge - $dir * 0.6}]
+    set stub [expr {min($l, 0.36) / 2.0}]
+    rect poly [expr {$gx - $stub}] $yedge [expr {$gx + $stub}] $pad
+    rect poly [expr {$gx - 0.18}] [expr {$pad - 0.18}] [expr {$gx + 0.18}] [expr {$pad + 0.18}]
+    rect metal1 [expr {$gx - 0.18}] [expr {$pad - 0.18}] [expr {$gx + 0.18}] [expr {$pad + 0.18}]
+    rect pc [expr {$gx - 0.1}] [expr {$pad - 0.1}] [expr {$gx + 0.1}] [expr {$pad + 0.1}]
+    cut 1 $gx $pad vv
+    set xl [expr {$gx - $s * $c}]
+    set xr [expr {$gx + $s * $c}]
+    foreach x [list $xl $xr] {
+        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.2}] [expr {$x + 0.13}] [expr {$gy + 0.2}]
+        cut 1 $x $gy vv
+    }
+    return [list $xl $xr $gy $gx $pad]
+}
+
+# Draw a block of rows from y0 upward on side s, devices packed outward
+# from u0. rows: {type {name w l d g s} ...} ...; fixed: net -> list of u
+# where its Metal4 joiner must stand; free joiners go at ujoin, stepping
+# by step along u. Returns net -> {u {y ...}} for every joiner, plus the
+# key top with the block's top edge.
+proc rings::block {tag s u0 y0 rows fixed ujoin step} {
+    variable reach
+    set pitch 0.66
+    set y $y0
+    set places {}
+    set channel_of {}
+    set strips {}
+    set umax $u0
+    set k 0
+    set jumpers [block_jumpers $rows $fixed]
+
+    # rows and their channels
+    foreach {type devices} $rows {
+        set wmax 0.0
+        foreach dev $devices {set wmax [expr {max($wmax, [lindex $dev 1])}]}
+        set gnets {}
+        set snets {}
+        foreach dev $devices {
+            lassign $dev name w l d g so
+            if {$g ni $gnets} {lappend gnets $g}
+            foreach n [list $d $so] {
+                if {$n ni $snets && $n ni $jumpers} {lappend snets $n}
+            }
+        }
+        if {$type eq "nmos"} {
+            set ystrip [expr {$y + 0.5}]
+            lappend strips [list ptap $ystrip]
+            set ya [expr {$ystrip + 1.2}]
+            set yedge [expr {$ya + $pitch * ([llength $gnets] - 1) + 1.3}]
+            set yb [expr {$yedge + $wmax + 0.8}]
+            set gtracks {}
+            set i 0
+            foreach n [lreverse $gnets] {dict set gtracks $n [expr {$ya + $pitch * $i}]; incr i}
+            set stracks {}
+            set i 0
+            foreach n $snets {dict set stracks $n [expr {$yb + $pitch * $i}]; incr i}
+            set y [expr {$yb + $pitch * ([llength $snets] - 1) + 0.6}]
+        } else {
+            set yc [expr {$y + 0.6}]
+            set stracks {}
+            set i 0
+            foreach n [lreverse $snets] {dict set stracks $n [expr {$yc + $pitch * $i}]; incr i}
+            set yedge [expr {$yc + $pitch * ([llength $snets] - 1) + 0.8 + $wmax}]
+            set yd [expr {$yedge + 1.3}]
+            set gtracks {}
+            set i 0
+            foreach n $gnets {dict set gtracks $n [expr {$yd + $pitch * $i}]; incr i}
+            set ystrip [expr {$yd + $pitch * ([llength $gnets] - 1) + 1.2}]
+            lappend strips [list ntap $ystrip [expr {$yedge - $wmax - 0.5}]]
+            set y [expr {$ystrip + 0.5}]
+        }
+
+        # devices
+        set u [expr {$u0 + 0.5}]
+        set open {}
+        foreach dev $devices {
+            lassign $dev name w l d g so
+            set name x${tag}_$name
+            set c [reach_of $type $w $l]
+            lassign [row_device $type $name $w $l $s [expr {$u + 1.0 + $c}] $yedge] \
+                xl xr yc xg ypad
+            set u [expr {$s * $xr}]
+            foreach net [list $d $so] x [list $xl $xr] {
+                if {$net in $jumpers} {
+                    if {[dict exists $open $net]} {
+                        hwire metal2 [dict get $open $net] $x $yc 0.26
+                    }
+                    dict set open $net $x
+                } else {
+                    lappend places [list $net $x $yc [dict get $stracks $net] $k]
+                }
+            }
+            lappend places [list $g $xg $ypad [dict get $gtracks $g] $k]
+        }
+        set umax [expr {max($umax, $u + 0.5)}]
+        foreach n [dict keys $gtracks] {dict lappend channel_of $n [list $k g [dict get $gtracks $n]]}
+        foreach n [dict keys $stracks] {dict lappend channel_of $n [list $k s [dict get $stracks $n]]}
+        incr k
+    }
+    if {$step > 0 && $umax > $ujoin - 0.5} {error "block $tag: devices reach u = $umax"}
+    if {$step < 0 && $umax > $ujoin + $step * [dict size $channel_of]} {
+        error "block $tag: devices reach u = $umax"
+    }
+    return [block_wire $s $u0 $umax $y $places $channel_of $strips $fixed $ujoin $step]
+}
+
+# Nets that join only the facing contacts of two neighbours of equal width
+# in one row, which take a Metal2 strap in place of a track
+proc rings::block_jumpers {rows fixed} {
+    set count {}
+    foreach {type devices} $rows {
+        foreach dev $devices {
+            lassign $dev name w l d g so
+            dict incr count $g 100
+            dict incr count $d
+            dict incr count $so
+        }
+    }
+    set jumpers {}
+    foreach {type devices} $rows {
+        for {set i 0} {$i < [llength $devices] - 1} {incr i} {
+            lassign [lindex $devices $i] name w l d g so
+            lassign [lindex $devices [expr {$i + 1}]] name2 w2 l2 d2 g2 so2
+            if {$so eq $d2 && $w == $w2 && [dict get $count $so] == 2 && ![dict exists $fixed $so]
+                && $so ni {VDD VSS}} {
+                lappend jumpers $so
+            }
+        }
+    }
+    return $jumpers
+}
+
+proc rings::block_wire {s u0 umax ytop places channel_of strips fixed ujoin step} {
+    set supply {VSS ptap VDD ntap}
+
+    # joiners: fixed ones, then one for every net on several channels or a supply
+    set joiners {}
+    dict for {net list} $fixed {dict set joiners $net $list}
+    set i 0
+    foreach net [lsort [dict keys $channel_of]] {
+        if {[dict exists $joiners $net]} continue
+        if {[llength [dict get $channel_of $net]] > 1 || [dict exists $supply $net]} {
+            dict set joiners $net [list [expr {$ujoin + $step * $i}]]
+            incr i
+        }
+    }
+    set us [list [expr {$u0 - 0.5}] [expr {$umax + 0.5}]]
+    dict for {net list} $joiners {lappend us {*}$list}
+    set ulo [expr {[tcl::mathfunc::min {*}$us] - 0.6}]
+    set uhi [expr {[tcl::mathfunc::max {*}$us] + 0.6}]
+
+    # terminal drops
+    foreach p $places {
+        lassign $p net x y yt
+        vwire metal2 $x $y $yt 0.26
+        cut 2 $x $yt vh
+    }
+
+    # tracks
+    dict for {net list} $channel_of {
+        foreach entry $list {
+            lassign $entry k kind yt
+            set xs {}
+            foreach p $places {
+                lassign $p n x y ty
+                if {$n eq $net && $ty == $yt} {lappend xs $x}
+            }
+            if {[dict exists $joiners $net]} {
+                foreach u [dict get $joiners $net] {lappend xs [expr {$s * $u}]}
+            }
+            hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $yt 0.26
+        }
+    }
+
+    # supply strips and wells
+    foreach strip $strips {
+        lassign $strip kind ys ywell
+        if {$kind eq "ptap"} {
+            ptap [expr {$s * $ulo}] [expr {$ys - 0.15}] [expr {$s * $uhi}] [expr {$ys + 0.15}]
+        } else {
+            ntap [expr {$s * $ulo}] [expr {$ys - 0.15}] [expr {$s * $uhi}] [expr {$ys + 0.15}]
+            rect nwell [expr {$s * ($ulo - 0.6)}] $ywell [expr {$s * ($uhi + 0.6)}] [expr {$ys + 0.8}]
+        }
+    }
+
+    # joiners
+    set result [dict create top $ytop]
+    dict for {net list} $joiners {
+        set ys {}
+        if {[dict exists $channel_of $net]} {
+            foreach entry [dict get $channel_of $net] {lappend ys [lindex $entry 2]}
+        }
+        set taps {}
+        if {[dict exists $supply $net]} {
+            foreach strip $strips {
+                if {[lindex $strip 0] eq [dict get $supply $net]} {lappend taps [lindex $strip 1]}
+            }
+        }
+        foreach u $list {
+            set x [expr {$s * $u}]
+            set all [concat $ys $taps]
+            if {[llength $all] > 1} {
+                vwire metal4 $x [expr {[tcl::mathfunc::min {*}$all] - 0.2}] \
+                    [expr {[tcl::mathfunc::max {*}$all] + 0.2}] 0.3
+            }
+            foreach yt $ys {cut 3 $x $yt hv}
+            foreach yt $taps {stack $x $yt 1 4}
+            dict lappend result $net [list $u $ys]
+        }
+    }
+    return $result
+}
+# --------------------------------------------------------------------------
+# Tap buffers, mirrored above the PMOS array
+# --------------------------------------------------------------------------
+
+# Lines along the centre side of each tap buffer, as u of their Metal4
+# verticals: each ring's NB and PB, and the shared RUN, RUNB and supplies
+proc rings::line_u {net} {
+    return [dict get {VSS 85.5 VDD 86.2 NB 87.0 PB 88.5 RUN 89.5 RUNB 90.5} $net]
+}
+
+proc rings::tapbuf {set y0 uin} {
+    set s [side_of $set]
+    set tag [string tolower $set]
+    set rows {
+        nmos {
+            {mn12 1    1    mid1 IN   tn1}
+            {mn11 0.38 10   tn1  NB   VSS}
+            {mn21 0.38 10   VSS  NB   tn2}
+            {mn22 1    1    tn2  mid1 mid2}
+            {mn5  0.15 0.13 mid2 RUNB VSS}
+            {mn31 1.5  10   VSS  NB   tn3}
+            {mn32 0.5  0.5  tn3  mid2 OUTB}
+            {mn41 1.5  10   VSS  NB   tn4}
+            {mn42 0.5  0.5  tn4  OUTB OUT}
+            {mn6  0.15 0.13 OUT  RUNB VSS}
+        }
+        pmos {
+            {mp12 1    1    mid1 IN   tp1}
+            {mp11 0.6  10   tp1  PB   VDD}
+            {mp21 0.6  10   VDD  PB   tp2}
+            {mp22 1    1    tp2  mid1 mid2}
+            {mp5  0.15 0.13 mid1 RUN  VDD}
+            {mp31 6    10   VDD  PB   tp3}
+            {mp32 0.5  0.5  tp3  mid2 OUTB}
+            {mp41 6    10   VDD  PB   tp4}
+            {mp42 0.5  0.5  tp4  OUTB OUT}
+            {mp6  0.15 0.13 OUTB RUN  VDD}
+        }
+    }
+    set fixed {}
+    foreach net {VSS VDD NB PB RUN RUNB} {dict set fixed $net [list [line_u $net]]}
+    dict set fixed IN [list $uin]
+    return [block tb_$tag $s 91.5 $y0 $rows $fixed 166.0 0.8]
+}
+
+# --------------------------------------------------------------------------
+# Bias: mirror branch, enable, timer, run and bypass logic
+# --------------------------------------------------------------------------
+
+proc rings::bias {y0} {
+    set rows {
+        nmos {
+            {mm1  1.27 10   pdiode IBIAS nm1}
+            {mm2  1.27 10   nm1    IBIAS nm2}
+            {mm3  1.27 10   nm2    IBIAS nm3}
+            {mm4  1.27 10   nm3    IBIAS nm4}
+            {mm5  1.27 10   nm4    IBIAS nm5}
+            {mm6  1.27 10   nm5    IBIAS nm6}
+            {mm7  1.27 10   nm6    IBIAS nm7}
+            {mm8  1.27 10   nm7    IBIAS nm8}
+            {mm9  1.27 10   nm8    IBIAS nm9}
+            {mm10 1.27 10   nm9    IBIAS VSS}
+            {me3  1    1    VSS    enb   IBIAS}
+            {mb1  0.3  0.13 NBS    bypassb IBIAS}
+            {mb3  0.3  0.13 IBIAS  bypassb NBD}
+            {me2  0.15 0.13 VSS    EN    enb}
+            {mj9  0.3  0.13 early  enb   VSS}
+            {mh9  0.3  0.13 late   enb   VSS}
+            {ms10 0.15 10   VSS    IBIAS ns9}
+            {ms9  0.15 10   ns9    IBIAS ns8}
+            {ms8  0.15 10   ns8    IBIAS ns7}
+            {ms7  0.15 10   ns7    IBIAS ns6}
+            {ms6  0.15 10   ns6    IBIAS ns5}
+            {ms5  0.15 10   ns5    IBIAS ns4}
+            {ms4  0.15 10   ns4    IBIAS ns3}
+            {ms3  0.15 10   ns3    IBIAS ns2}
+            {ms2  0.15 10   ns2    IBIAS ns1}
+            {ms1  0.15 10   ns1    IBIAS ramp}
+            {mj8  0.15 10   VSS    IBIAS jn}
+            {mj6  0.15 10   jn     ramp  jy}
+            {mj5  0.15 10   jy     ramp  early}
+            {mj7  0.15 1    jy     early VDD}
+            {mk2  0.15 0.13 RUNB   early VSS}
+            {mk4  0.3  0.13 VSS    RUNB  RUN}
+            {mh8  0.3  10   VSS    IBIAS hn}
+            {mh6  0.3  1    hn     ramp  hy}
+            {mh5  0.3  1    hy     ramp  late}
+            {mh7  0.15 1    hy     late  VDD}
+            {mr2  0.15 0.13 bypassb late VSS}
+            {mr4  0.15 0.13 VSS    bypassb bypass}
+        }
+        pmos {
+            {me4  1    1    pdiode EN    VDD}
+            {me1  0.3  0.13 VDD    EN    enb}
+            {mt1  0.5  1    VDD    EN    ramp}
+            {mj1  6    10   VDD    pdiode jp}
+            {mj2  2    1    jp     ramp  jx}
+            {mj3  2    1    jx     ramp  early}
+            {mj4  0.15 10   jx     early VSS}
+            {mk1  0.3  0.13 RUNB   early VDD}
+            {mk3  0.6  0.13 VDD    RUNB  RUN}
+            {mh1  0.6  10   VDD    pdiode hp}
+            {mh2  0.3  1    hp     ramp  hx}
+            {mh3  0.3  1    hx     ramp  late}
+            {mh4  0.15 1    hx     late  VSS}
+            {mr1  0.3  0.13 bypassb late VDD}
+            {mr3  0.3  0.13 VDD    bypassb bypass}
+            {mb2  0.3  0.13 pdiode bypass PBS}
+            {mb4  0.3  0.13 PBD    bypass pdiode}
+        }
+    }
+    set fixed {}
+    foreach net {VSS VDD RUN RUNB} {
+        set u [line_u $net]
+        dict set fixed $net [list [expr {-$u}] $u]
+    }
+    foreach net {NB PB} {
+        set u [line_u $net]
+        dict set fixed ${net}S [list [expr {-$u}]]
+        dict set fixed ${net}D [list $u]
+    }
+    dict set fixed IBIAS {0.0}
+    dict set fixed pdiode {-1.0}
+    dict set fixed ramp {-45.0}
+    return [block bias 1 -176.0 $y0 $rows $fixed 176.0 -0.8]
+}
+
+# --------------------------------------------------------------------------
+# Line resistors
+# --------------------------------------------------------------------------
+
+# Magic writes rhigh without nSD and EXTBlock, so both are written here as
+# a GDS cell of their own and read back read-only, which keeps the layers.
+proc rings::marker_cell {file cell rects} {
+    set record {apply {{type data} {
+        return [binary format Sa* [expr {[string length $data] + 4}] $type][set data]
+    }}}
+    set date [binary format S12 {126 12 24 0 0 0 126 12 24 0 0 0}]
+    set name [binary format a* $cell]
+    if {[string length $name] % 2} {append name \x00}
+    set out ""
+    append out [{*}$record \x00\x02 [binary format S 600]]
+    append out [{*}$record \x01\x02 $date]
+    append out [{*}$record \x02\x06 "MARKERS\x00"]
+    append out [{*}$record \x03\x05 [binary format H* 3E4189374BC6A7EF3944B82FA09B5A51]]
+    append out [{*}$record \x05\x02 $date]
+    append out [{*}$record \x06\x06 $name]
+    foreach r $rects {
+        lassign $r layer type x1 y1 x2 y2
+        set xy {}
+        foreach {x y} [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1] {
+            lappend xy [expr {round($x * 1000)}] [expr {round($y * 1000)}]
+        }
+        append out [{*}$record \x08\x00 ""]
+        append out [{*}$record \x0d\x02 [binary format S $layer]]
+        append out [{*}$record \x0e\x02 [binary format S $type]]
+        append out [{*}$record \x10\x03 [binary format I* $xy]]
+        append out [{*}$record \x11\x00 ""]
+    }
+    append out [{*}$record \x07\x00 ""]
+    append out [{*}$record \x04\x00 ""]
+    set f [open $file wb]
+    puts -nonewline $f $out
+    close $f
+}
+
+# Four rhigh lines of 26 segments each in series, interleaved one strip per
+# resistor in the order below. Both ends of every resistor lie at the bottom.
+proc rings::line_resistors {yb markers} {
+    set order {RNS RND RPS RPD}
+    set ends  {RNS {NBS IBIAS} RND {IBIAS NBD} RPS {PBS pdiode} RPD {pdiode PBD}}
+    set track {NBS 170.3 IBIAS 170.3 NBD 170.3 PBS 169.6 pdiode 169.6 PBD 169.6}
+    set segments 26
+    set pitch 1.2
+    set count [expr {4 * $segments}]
+    set u0 [expr {-($count - 1) * $pitch / 2.0}]
+
+    # strips
+    for {set i 0} {$i < $count} {incr i} {
+        set x [expr {$u0 + $i * $pitch}]
+        box 0 0 0 0
+        magic::gencell sg13g2::rhigh xrl_$i w 0.5 l 26.0 bar 0 guard 0
+        select cell xrl_$i
+        lassign [box values] x1 y1 x2 y2
+        move to [expr {$x - ($x2 - $x1) / 2.0}] $yb
+        select clear
+        set height [expr {$y2 - $y1}]
+    }
+    set ylow  [expr {$yb + 0.19}]
+    set yhigh [expr {$yb + $height - 0.19}]
+
+    # series joints, top after even segments and bottom after odd ones
+    for {set r 0} {$r < 4} {incr r} {
+        for {set j 0} {$j < $segments - 1} {incr j} {
+            set xa [expr {$u0 + (4 * $j + $r) * $pitch}]
+            set xb [expr {$xa + 4 * $pitch}]
+            if {$j % 2 == 0} {
+                set yh $yhigh
+                set yt [expr {$yhigh + 0.9 + 0.6 * $r}]
+            } else {
+                set yh $ylow
+                set yt [expr {$ylow - 0.9 - 0.6 * $r}]
+            }
+            foreach x [list $xa $xb] {
+                vwire metal2 $x $yh $yt 0.26
+                cut 2 $x $yt vh
+            }
+            hwire metal3 [expr {$xa - 0.2}] [expr {$xb + 0.2}] $yt 0.26
+        }
+    }
+
+    # ends on the line tracks
+    set spans {}
+    for {set r 0} {$r < 4} {incr r} {
+        lassign [dict get $ends [lindex $order $r]] first last
+        foreach net [list $first $last] i [list $r [expr {$count - 4 + $r}]] {
+            set x [expr {$u0 + $i * $pitch}]
+            set yt [dict get $track $net]
+            vwire metal2 $x $ylow $yt 0.26
+            cut 2 $x $yt vh
+            dict lappend spans $net $x
+        }
+    }
+    set reach [dict create NBS [expr {-[line_u NB]}] NBD [line_u NB] \
+        PBS [expr {-[line_u PB]}] PBD [line_u PB] IBIAS 0.0 pdiode -1.0]
+    dict for {net xs} $spans {
+        set x [dict get $reach $net]
+        lappend xs $x
+        set yt [dict get $track $net]
+        hwire metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $yt 0.26
+        cut 3 $x $yt hv
+    }
+
+    # nSD and EXTBlock over the strips
+    set xa [expr {$u0 - 0.25 - 0.18}]
+    set xb [expr {-$xa}]
+    set ya [expr {$yb - 0.18}]
+    set yc [expr {$yb + $height + 0.18}]
+    marker_cell $markers rings_markers [list [list 7 0 $xa $ya $xb $yc] [list 111 0 $xa $ya $xb $yc]]
+    gds readonly true
+    gds read $markers
+    load grosc_rings
+    box 0 0 0 0
+    getcell rings_markers child 0 0 parent 0 0
+    select clear
+    return [expr {$yhigh + 0.9 + 0.6 * 3 + 0.3}]
+}
+
+# The 5 pF timer capacitor painted as one device: the kit's generator
+# stops at 30 um, and netgen would merge split parts to a different size.
+proc rings::timer_cap {xc yc size} {
+    set h [expr {$size / 2.0}]
+    rect metal5 [expr {$xc - $h - 0.6}] [expr {$yc - $h - 0.6}] [expr {$xc + $h + 0.6}] [expr {$yc + $h + 0.6}]
+    rect mimcap [expr {$xc - $h}] [expr {$yc - $h}] [expr {$xc + $h}] [expr {$yc + $h}]
+    rect mimcc [expr {$xc - $h + 0.2}] [expr {$yc - $h + 0.2}] [expr {$xc + $h - 0.2}] [expr {$yc + $h - 0.2}]
+    rect metal6 [expr {$xc - $h + 0.2}] [expr {$yc - $h + 0.2}] [expr {$xc + $h - 0.2}] [expr {$yc + $h - 0.2}]
+}
+
+# Highest Metal4 point of a block's joiner for net at u
+proc rings::joiner_at {joiners net u which} {
+    foreach j [dict get $joiners $net] {
+        lassign $j ju ys
+        if {abs($ju - $u) < 0.01} {
+            return [expr {$which eq "low" ? [tcl::mathfunc::min {*}$ys] : [tcl::mathfunc::max {*}$ys]}]
+        }
+    }
+    error "no joiner for $net at $u"
+}
+
+# Lowest Metal4 point of a block's joiner for net
+proc rings::joiner_low {joiners net} {
+    set ys {}
+    foreach j [dict get $joiners $net] {lappend ys {*}[lindex $j 1]}
+    return [tcl::mathfunc::min {*}$ys]
+}
+
+# A ring side's lines from the arrays and the switch band up to its tap buffer
+proc rings::tap_lines {set joiners node4} {
+    variable ptap_mid_y
+    set s [side_of $set]
+    set nb_y  [dict get {SCO -3.0 DCO -4.0} $set]
+    set pb_y  [dict get {SCO 166.5 DCO 167.5} $set]
+    set vdd_y 164.8
+
+    # NB from the NMOS gate bus, PB from the PMOS gate bus
+    set u [line_u NB]
+    hwire metal3 [expr {$s * 64.0}] [expr {$s * ($u + 0.2)}] $nb_y 0.4
+    cut 3 [expr {$s * $u}] $nb_y hv
+    vwire metal4 [expr {$s * $u}] $nb_y [joiner_low $joiners NB] 0.3
+    set u [line_u PB]
+    hwire metal3 [expr {$s * 84.0}] [expr {$s * ($u + 0.2)}] $pb_y 0.4
+    cut 3 [expr {$s * $u}] $pb_y hv
+    vwire metal4 [expr {$s * $u}] $pb_y [joiner_low $joiners PB] 0.3
+
+    # supplies from the switch band's tie strip and the PMOS array's VDD bus
+    set u [line_u VSS]
+    stack [expr {$s * $u}] $ptap_mid_y 1 4
+    vwire metal4 [expr {$s * $u}] $ptap_mid_y [joiner_low $joiners VSS] 0.3
+    set u [line_u VDD]
+    hwire metal1 [expr {$s * 84.0}] [expr {$s * ($u + 0.3)}] $vdd_y 1.0
+    stack [expr {$s * $u}] $vdd_y 1 4
+    vwire metal4 [expr {$s * $u}] $vdd_y [joiner_low $joiners VDD] 0.3
+
+    # RUN on Metal5 and RUNB on Metal4 out to the reset devices' buses
+    set reset_u 141.0
+    set u [line_u RUN]
+    stack [expr {$s * $u}] 131.6 4 5
+    hwire metal5 [expr {$s * $u}] [expr {$s * $reset_u}] 131.6 0.4
+    stack [expr {$s * $reset_u}] 131.6 3 5
+    vwire metal4 [expr {$s * $u}] 131.6 [joiner_low $joiners RUN] 0.3
+    set u [line_u RUNB]
+    hwire metal4 [expr {$s * $u}] [expr {$s * $reset_u}] 117.9 0.3
+    stack [expr {$s * $reset_u}] 117.9 3 4
+    vwire metal4 [expr {$s * $u}] 117.9 [joiner_low $joiners RUNB] 0.3
+
+    # node 4 on TopMetal1 up from its dummy capacitor to the buffer input
+    set x $node4
+    set yin [joiner_low $joiners IN]
+    vwire metal4 $x 169.0 $yin 0.3
+    stack $x 169.2 4 5
+    rect metal5 [expr {$x - 0.5}] 169.0 [expr {$x + 0.5}] 170.65
+    topvia $x 170.2
+    vwire metal6 $x 127.0 171.2 1.8
 }
 
 # --------------------------------------------------------------------------
@@ -677,6 +1278,7 @@ proc rings::draw {} {
         set nodes [ring_side $set]
         set far [resets $set 139.5]
         set caps [dummies $set $tie_column]
+        dict set caps_of $set $caps
         for {set k 1} {$k <= 5} {incr k} {
             lassign [dict get $nodes node$k] from to yn
             set reach [dict get $far node$k]
@@ -689,6 +1291,63 @@ proc rings::draw {} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     set xw [expr {max(-$x1, $x2) + 1.5}]
+
+    # tap buffers
+    foreach set {SCO DCO} {
+        set joiners [tapbuf $set 171.0 [expr {abs([dict get $caps_of $set node4])}]]
+        tap_lines $set $joiners [dict get $caps_of $set node4]
+        dict set tap_joiners $set $joiners
+        set s [side_of $set]
+        foreach net {OUT OUTB} port [dict get {SCO {STAP STAPB} DCO {DTAP DTAPB}} $set] {
+            lassign [lindex [dict get $joiners $net] 0] u ys
+            pin metal4 [expr {$s * $u}] [lindex $ys 0] $port
+        }
+    }
+    pin metal4 [expr {-[line_u RUN]}] 150.0 RUN
+
+    # line resistors between the buffers, bias above all
+    set markers [file join [pwd] rings_markers.gds]
+    set rtop [line_resistors 173.51 $markers]
+    set ybias [expr {max($rtop, [dict get $tap_joiners SCO top]) + 1.0}]
+    set bj [bias $ybias]
+    variable bands
+    set bands [list \
+        "tap buffers"     171.0 [dict get $tap_joiners SCO top] \
+        "line resistors"  169.6 $rtop \
+        "bias devices"    $ybias [dict get $bj top] \
+        "timer capacitor" [expr {$ybias + 0.6 - 0.6}] [expr {$ybias + 0.6 + 57.7 + 0.6}]]
+    foreach set {SCO DCO} {
+        set s [side_of $set]
+        set tj [dict get $tap_joiners $set]
+        foreach net {VSS VDD NB PB RUN RUNB} {
+            set u [line_u $net]
+            set bnet $net
+            if {$net in {NB PB}} {set bnet $net[string index $set 0]}
+            vwire metal4 [expr {$s * $u}] [joiner_at $tj $net $u high] \
+                [joiner_at $bj $bnet [expr {$s * $u}] low] 0.3
+        }
+    }
+    cut 3 0.0 -5.0 hv
+    vwire metal4 0.0 -5.0 [joiner_at $bj IBIAS 0.0 low] 0.3
+    cut 3 -1.0 168.5 hv
+    vwire metal4 -1.0 168.5 [joiner_at $bj pdiode -1.0 low] 0.3
+
+    # timer capacitor over the bias, bottom plate on the VSS line
+    set size 57.7
+    set yc [expr {$ybias + 0.6 + $size / 2.0}]
+    set xc -81.15
+    timer_cap $xc $yc $size
+    set u [expr {-[line_u VSS]}]
+    set y [joiner_at $bj VSS $u high]
+    stack $u $y 4 5
+    set y [joiner_at $bj ramp -45.0 high]
+    vwire metal4 -45.0 $y [expr {$yc - 1.0}] 0.3
+    stack -45.0 [expr {$yc - 1.0}] 4 5
+    rect metal5 -45.5 [expr {$yc - 1.2}] -44.5 [expr {$yc + 0.45}]
+    topvia -45.0 $yc
+    hwire metal6 [expr {$xc + $size / 2.0 - 2.0}] -44.1 $yc 1.8
+    lassign [lindex [dict get $bj EN] 0] u ys
+    pin metal4 $u [lindex $ys 0] EN
     rect nwell [expr {-$xw}] $nwell_low $xw 166.0
     ptap [expr {-$xw + 0.5}] [expr {$ptap_mid_y - 0.15}] [expr {$xw - 0.5}] [expr {$ptap_mid_y + 0.15}]
     ptap [expr {-$tie_column}] -1.45 $tie_column -1.15

@@ -51,6 +51,18 @@ proc reference {root out} {
 reference $root $out
 
 # ---------------------------------------------------------------------------
+# Check configuration for signoff, DRC and LVS of this cell only
+# ---------------------------------------------------------------------------
+set f [open [file join $cells rings_check.toml] w]
+puts $f {kind = "analog"
+kit = "ihp-sg13g2"
+[library]
+cells = ["grosc_rings"]
+layout = "build/layout/{cell}.gds"
+schematic = "build/layout/grosc_rings_reference.spice"}
+close $f
+
+# ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
 units microns
@@ -65,6 +77,9 @@ if {[catch {rings::draw} message]} {
     exit 1
 }
 foreach line [rings::report_centroids] {puts $line}
+foreach {name y1 y2} $rings::bands {
+    puts [format "band %-16s y %7.2f to %7.2f um" $name $y1 $y2]
+}
 
 select top cell
 lassign [box values] x1 y1 x2 y2

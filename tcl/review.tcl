@@ -64,6 +64,21 @@ proc review::spread {values} {
     return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
 }
 
+# Mean and sample standard deviation.
+proc review::mean_sigma {values} {
+    set values [measure::numbers $values VALUES]
+    set count [llength $values]
+    if {$count < 2} {
+        error "mean and sigma need at least 2 values, have $count"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [list $mean [expr {sqrt($sum / ($count - 1))}]]
+}
+
 # --------------------------------------------------------------------------
 # Rail distance of the loaded node
 # --------------------------------------------------------------------------

@@ -159,6 +159,23 @@ check review_fs_pct {
     near [review::fs_pct 0.5 0.506] -1.0 1e-9
 }
 
+check review_mean_sigma {
+    lassign [review::mean_sigma {2 4 4 4 5 5 7 9}] mean sigma
+    near $mean 5.0 1e-12
+    near $sigma 2.138089935 1e-8
+    lassign [review::mean_sigma {-0.1 0.3}] mean sigma
+    near $mean 0.1 1e-12
+    near $sigma 0.2828427125 1e-9
+}
+
+expect_error review_mean_sigma_one {
+    review::mean_sigma {0.4}
+} {*at least 2 values*}
+
+expect_error review_mean_sigma_garbled {
+    review::mean_sigma {0.4 x}
+} {*not a finite number*}
+
 # --------------------------------------------------------------------------
 # Averages over whole cycles
 # --------------------------------------------------------------------------

@@ -1,0 +1,25 @@
+buffer testbench
+* ==========================================================================
+* crossings_deck.sp: corner block with a resistor line
+* ==========================================================================
+
+* ---- corner ----
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_bcs
+.lib cornerCAP.lib cap_bcs
+.param vdd  = 0.9
+.param vddl = 1.08
+.temp 0
+
+.include build/netlist/tapbuf.spice
+
+* The lines below look like corner lines but lie outside the block.
+.param vddl = 1.2
+.temp 27
+.lib cornerMOSlv.lib mos_tt
+
+vsupply vdd 0 {vdd}
+.control
+echo "buffer_pass = 1"
+.endc
+.end

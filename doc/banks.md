@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-The two banks load the DCO's node 1. Every MIM capacitor has its top plate on node 1, and every switch sits on a bottom plate and connects it to VSS, so only top plates touch the ring node. cobank holds a fixed 3.53 pF with its bottom plate on VSS and nine binary bits with a 4 fF LSB, 3.53 to 5.57 pF drawn and 4.55 pF at the mid code 256. cmbank holds a fixed 2.14 pF and seven binary bits with a 6 fF LSB, 2.14 to 2.90 pF drawn and 2.52 pF at the mid code 64. The capacitor sizes are those of the grosc architecture, section 2.
+The two banks load the DCO's node 1. Every MIM capacitor has its top plate on node 1, and every switch sits on a bottom plate and connects it to VSS, so only top plates touch the ring node. cobank holds a fixed 3.53 pF with its bottom plate on VSS and nine binary bits with a 4 fF LSB, 3.53 to 5.57 pF drawn and 4.55 pF at the mid code 256. cmbank holds a fixed 2.14 pF and seven binary bits with a 6 fF LSB, 2.14 to 2.90 pF drawn and 2.52 pF at the mid code 64. The capacitor sizes are those of the grosc architecture, section 2. Each bit k is 2^k cap_cmim units of bit 0's size in parallel, 1.581 um square in cobank and 1.947 um square in cmbank, written as one device with m = 2^k, because the layout draws the bits as units and LVS compares their summed areas and perimeters. The fixed parts are single squares of 48.458 um (cobank) and 37.718 um (cmbank).
 
 Each cobank bit is one NMOS from its bottom plate to VSS, driven directly by its static code pin at VDDL levels. In cmbank the fixed part's bottom plate is the bank's common bottom node, and a single b_out switch connects it to VSS. Each bit's bottom plate reaches that node through its own code switch, driven by its static code pin. A bit is therefore on when b_out and CM[i] are both high, and the fixed part when b_out alone is high, with no gating logic. All switches are 0.13 um long, because the shortest NMOS leaks least in this process. Bits below 64 fF in cobank and below 96 fF in cmbank use a stack of two minimum devices, which leaks a third as much as one device.
 
@@ -111,6 +111,15 @@ The totals in pF with b_out high, Cm with b_out low in fF, and Co's largest move
 
 At bcs the top Co code reaches 5.02 pF and at wcs code 0 sits at 3.88 pF, so 4.5 pF is inside the Co range at both capacitor corners. Cm spans 1.93 to 2.61 pF at bcs and 2.36 to 3.19 pF at wcs, which holds 2.5 pF at both. With b_out low the whole Cm bank loads node 1 with 2.6 to 5.4 fF.
 
+The tables above were run with each bit drawn as one square MIM of the same nominal capacitance. After the change to units, the tt, 1.0 V, 27 C, typ run was repeated on the new netlists, from a copy of the deck under build/ with only the corner block changed (`ngspice -b` from the project root, schematic, kit's cards), next to the same run on the square-bit netlists. Both print bank_pass = 1. The figures follow, steps in fF, totals in pF with b_out high and carry errors in LSB.
+
+| Netlists | Co bit 0 | Co bit 4 | Co bit 8 | Cm bit 0 | Cm bit 3 | Cm bit 6 | Co code 0, mid, top | Cm code 0, mid, top | Co carry | Cm carry |
+|---|---|---|---|---|---|---|---|---|---|---|
+| square bits | 3.854 | 63.85 | 1023.84 | 5.847 | 47.85 | 383.98 | 3.531, 4.555, 5.574 | 2.141, 2.525, 2.902 | 0.268 | 0.145 |
+| units, m = 2^k | 3.854 | 63.88 | 1024.40 | 5.847 | 47.83 | 383.83 | 3.531, 4.556, 5.575 | 2.141, 2.525, 2.902 | 0.264 | 0.147 |
+
+The steps move by the change in nominal capacitance, under 0.06 %, and the carry errors by under 0.005 LSB. The other corners were not repeated.
+
 The off plates' extremes in mV follow. The first four columns are steady running, and the last two start from a long reset.
 
 | Corner | code plates, low | code plates, high above VDD | b_out plate, low | b_out plate, high above VDD | first fall after reset | last cycle after reset |
@@ -195,5 +204,5 @@ The following points are not closed by these runs.
 | Own step at ff and fs, 70 C | 3.9 to 8.4 mV after five b_out-low cycles, against 2 mV. Its residue at the next edge is at most 0.34 mV |
 | First fall after a long reset | off plates 0.30 to 0.46 V below VSS. Holding node 1 low in the ring's reset would avoid it |
 | Node 1 off its rail at the b_out edge | 2 to 4.4 mV at the top codes in this bench's fixed timing. The DCO ring bench judges it with the ring's own timing |
-| Carry error | 0.13 to 0.46 LSB from the off-plate parasitic, to be compensated in the drawn sizes after extraction |
+| Carry error | 0.13 to 0.46 LSB from the off-plate parasitic in the schematic. The extracted bottom-plate wiring of the layout alone gives up to 2.04 LSB in cobank and 1.33 LSB in cmbank from the network solution (capacitor bank layout, section 7) |
 | Mismatch and layout | not run |

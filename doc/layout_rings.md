@@ -1,16 +1,22 @@
-# Layout of the rings and the shared mirror (first cut)
+# Layout of the rings and the bias (first cut)
 
 ## 1. Design
 
-The cell grosc_rings holds the SCO and DCO rings and the shared bias mirror of grosc_core, without the Co and Cm banks. It is drawn by the procedures of layout/rings.tcl (namespace rings), which place the kit's devices through magic::gencell and paint every wire, and layout/rings_cells.tcl writes it to build/layout/grosc_rings.gds and grosc_rings.mag. DTOP, node 1 of the DCO, is a port where the banks attach, as SENSE is for the sensor.
+The cell grosc_rings holds everything of grosc_core but the Co and Cm banks: the SCO and DCO rings with their tap buffers, and the bias with its line resistors and timer capacitor. It is drawn by the procedures of layout/rings.tcl (namespace rings), which place the kit's devices through magic::gencell and paint every wire, and layout/rings_cells.tcl writes it to build/layout/grosc_rings.gds and grosc_rings.mag. DTOP, node 1 of the DCO, is a port where the banks attach, as SENSE is for the sensor.
 
 The starvers of both rings and the mirror's diodes sit in two arrays on the centre line (x = 0), NMOS below and PMOS above. Every starver is a stack of 10 um long units, and each stack is drawn as one column: ten 3.8/10 um NMOS units or two 6/10 um PMOS units in series, joined by Metal1 between their contacts, with the gates strapped on Metal2 along both sides. The loaded stage has k = 6 stacks a side, as drawn in its schematic, so a ring owns ten columns per array: six for stage_load and one for each of stages 2 to 5. The intermediate nodes of stage_load's six stacks are joined by Metal3 straps across the array, so that the layout has the schematic's six-finger devices.
 
 The rest of each ring is mirrored about the centre line, SCO to the left and DCO to the right, drawn by the same procedures with the sign of x reversed. Outward from the arrays follow the stage switches (stage_load's six 1/1 um pairs, then one pair for each of stages 2 to 5), the reset devices on nodes 1 to 5, and the four 1 pF cap_cmim dummies on nodes 2 to 5.
 
+Above the PMOS array each ring has its tap buffer, again mirrored, and the bias sits above both buffers across the full width. The tap buffers and the bias are drawn as rows of devices, NMOS rows above a substrate tie strip and PMOS rows below an NWell tie strip, with one Metal3 track per net and row and Metal4 joiners between the rows. Each tap buffer takes node 4 on TopMetal1 from that node's dummy capacitor. Its lines (NB, PB, RUN, RUNB, VDD and VSS) run on Metal4 verticals at fixed distances from the centre line (85.5 to 90.5 um), so the two buffers see mirrored wiring, and the same verticals continue up into the bias. RUN reaches each side's reset devices on Metal5 and RUNB on Metal4.
+
+The four 676 um rhigh line resistors (NBS, NBD, PBS and PBD to their diode nodes) stand between the two tap buffers on the centre line. Each is 26 strips of 0.5 by 26 um in series, and the 104 strips are interleaved one strip per resistor in the repeated order RNS, RND, RPS, RPD at a 1.2 um pitch. The two resistors of each line pair (RNS and RND, RPS and RPD) are neighbours in every group of four, so their centroids lie one pitch (1.2 um) apart along x and their lengths are identical. The series joints are on Metal3 above and below the strips, and both ends of every resistor leave at the bottom. Magic writes rhigh without nSD and EXTBlock, so both layers are written over the strips as a GDS cell of their own (rings_markers) and read back read-only.
+
+The 5 pF timer capacitor is painted as a single 57.7 um square MIM over the bias devices, left of the centre line (centre at x = -81.15 um). The kit's Magic generator stops at 30 um a side, and netgen would merge split parts to a device of a different size, so the single square matches the schematic's one device. Its bottom plate is on the VSS line through Metal5, and its top plate reaches the ramp node through TopMetal1.
+
 ## 2. Floorplan
 
-The bands of the cell are listed below from the bottom, with their heights in the cell's own coordinates.
+The bands of the cell are listed below from the bottom, with their heights in the cell's own coordinates. The upper four bands are printed by layout/rings_cells.tcl.
 
 | Band | y range (um) | Contents |
 |---|---|---|
@@ -24,6 +30,10 @@ The bands of the cell are listed below from the bottom, with their heights in th
 | PMOS array | 141.5 to 163.2 | 23 columns of two 6/10 um units |
 | VDD bus | 164.8 | Metal1 over an NWell tie |
 | gate buses | 166.5 to 168.5 | PBS, PBD and the PMOS diode node on Metal3 |
+| line resistors | 169.60 to 203.18 | 104 interleaved rhigh strips on the centre line, with their joints and end tracks |
+| tap buffers | 171.00 to 204.46 | one each side, outward from \|x\| = 91.5 um |
+| bias devices | 205.46 to 251.23 | MM branch, EN gating, timer, Schmitt stages, RUN drivers and bypass switches |
+| timer capacitor | 205.46 to 264.36 | 57.7 um MIM over the bias devices |
 
 The dummy capacitors stand below the switch band beyond |x| = 138.5 um, each bottom plate tied to a substrate-tie column at |x| = 137.5 um, and each top plate reaches its node on TopMetal1.
 
@@ -52,7 +62,7 @@ The script prints the centroid of every set from the placed devices' gates. The 
 
 ## 4. Results
 
-The figures below come from the drawn layout of this first cut. The cell measures 361.74 um by 173.90 um (62,907 um2), of which the NMOS array takes about 130 um by 110 um and the PMOS array about 168 um by 22 um.
+The figures below come from the drawn layout of this first cut, from the run of layout/rings_cells.tcl listed below. The cell measures 361.74 um by 269.56 um (97,511 um2), of which the NMOS array takes about 130 um by 110 um and the PMOS array about 168 um by 22 um.
 
 The layout was written, checked and compared by the commands below, run from the project root with PDK_ROOT=/opt/pdk.
 
@@ -63,28 +73,26 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=bu
 signoff run build/layout/rings/rings_check.toml --only drc,lvs
 ```
 
-The configuration build/layout/rings/rings_check.toml is of kind analog on ihp-sg13g2, lists the cell grosc_rings with layout build/layout/{cell}.gds and takes as schematic build/layout/grosc_rings_reference.spice. That netlist is written by layout/rings_cells.tcl on every run from the built leaf netlists and the ring and grosc_core levels, with the two bank instances and the estimated wire loads removed and DTOP made a port.
+The configuration build/layout/rings/rings_check.toml is written by layout/rings_cells.tcl. It is of kind analog on ihp-sg13g2, lists the cell grosc_rings with layout build/layout/{cell}.gds and takes as schematic build/layout/grosc_rings_reference.spice. That netlist is written on every run from the built leaf netlists and the ring and grosc_core levels, with the two bank instances and the estimated wire loads removed and DTOP made a port.
 
-The results of both checks are listed below.
+The results of the checks are listed below.
 
 | Check | Result |
 |---|---|
-| kit KLayout deck, main and extra rules, no density, one thread | 0 errors in every rule |
-| signoff drc | pass, 0 errors |
-| signoff lvs | fail: the ports EN, STAP, STAPB, DTAP, DTAPB and RUN have no label, because the bias and the tap buffers are not drawn |
+| kit KLayout deck, main and extra rules, no density, one thread | no violations |
+| signoff drc | pass |
+| signoff lvs | pass, netlists match uniquely: 281 devices and 207 nets on both sides, 11 ports |
 
-During the work a flat Magic extraction of the arrays and stage switches (before the reset devices and capacitors were added) showed 100 NMOS units on each ring's NB net, 20 PMOS units on each PB net, 10 diode units on IBIAS, 2 on the PMOS diode node, each stage's switch gates on the previous stage's output, and every NMOS body on one net and every PMOS body on another. It was not compared by netgen.
+Density and antenna rules were not run, and no parasitic extraction of this cell was made.
 
-## 5. Not drawn yet
+## 5. Open points
 
-The parts of the reference netlist that this cut leaves out are listed below.
+The points below are not closed.
 
-| Part | State |
+| Point | State |
 |---|---|
-| tapbuf, both rings | not drawn, so STAP, STAPB, DTAP and DTAPB have no port |
-| bias: MM branch (ten 1.27/10 um NMOS), EN gating, timer with its 5 pF cap_cmim and sink, both Schmitt stages, RUN and RUNB drivers, bypass switches | not drawn |
-| bias: four 2 MOhm rhigh line resistors | not drawn; they need EXTBlock and nSD added to Magic's GDS, and their interleaving between the rings is still to be placed |
-| RUN and RUNB | each side's reset gates reach a Metal3 bus of their own, not yet joined to each other or to a driver |
-| line connections | NBS, NBD, PBS and PBD are the arrays' gate buses and reach the rings only inside the arrays; the diode buses are separate until the resistors join them |
-
-The 5 pF timer capacitor is 57.7 um square, beyond the 30 um that the kit's Magic generator draws in one piece, and netgen merges parallel cap_cmim devices by area and perimeter, so a split capacitor does not match the schematic's single device. It needs either a single drawn device or a schematic change before LVS can pass.
+| pin places | EN, RUN and the four tap outputs are Metal4 labels inside the cell, not at its edge |
+| supply width | VDD and VSS reach the upper bands through 0.3 um Metal4 verticals, and the cell's VDD enters the level above through the NWell tie strip. IR drop was not estimated |
+| line decoupling | none drawn, so the lines carry only the starvers' gates and the wiring |
+| extracted benches | none run on this layout |
+| density and antenna rules | not run |

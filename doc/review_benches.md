@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-These benches cover the findings R1, R3, R6 and R12 of the design review.
+These benches cover the findings R1, R2, R3, R6 and R12 of the design review.
 Each runs the rings and the bias of grosc_core without the flip-flop and
 the level shifters, and holds or drives b_out from the bench. They are Tcl
 scripts that write plain ngspice decks, run them two at a time with one
@@ -60,7 +60,7 @@ The options of the benches are listed below.
 
 ## 2. Netlists
 
-The recorded runs of sections 3 to 6 and 8 simulate the netlists listed below,
+The recorded runs of sections 3 to 6, 8 and 10 simulate the netlists listed below,
 those of the project when the runs were made. The bias raises RUN about
 0.21 ms after EN at tt and opens the line bypass about 0.17 ms later, and
 stage_load has k = 6 (note on the core cells).
@@ -75,6 +75,11 @@ stage_load has k = 6 (note on the core cells).
 | tapbuf.spice | 90133633 |
 | ring.spice | ae2b1370 |
 | grosc_core.spice | b699c71b |
+
+The bank schematics have since drawn each bit as units of the bit 0 size
+(cobank.spice b181f5fc, cmbank.spice 2b0d8276), which moves each bit's nominal
+value by less than 0.1 % (capacitor bank layout, section 5); none of the
+runs here was repeated on them.
 
 Section 7 also records runs on an earlier copy, in which the bias raised
 RUN at about 0.31 ms and released the bypass with it (bias.spice 9afcc2dc,
@@ -373,3 +378,108 @@ except the six of section 3 at ss and ss_high, which stopped at RUN, at
 338.22 us and 368.83 us, node vdda. The loop's corner runs stop at ss at
 the same point (note on the whole-macro timestep stop, section 4), so the
 ss stop at RUN is one repeatable case for the ring decks and the macro.
+
+## 10. R2: the ring-ratio sweep
+
+`make review-r2` runs grosc_core at tt and 1.0 V with the SCO at 5.75 pF
+and the codes held at Co 245 and Cm 57, the typical die's trim on the
+kit's cards at 27 C (note on the trim at the process corners, section 4).
+Each of the 20 mismatch samples runs at 0, 27 and 70 C with b_out held
+low. The sample is drawn from the mismatch sections of the MOS, resistor
+and capacitor cards with the sample's number as the seed, so its three
+runs simulate one die. The typical die also runs with b_out held high,
+which gives the DCO's step. The bench takes the mean period of each ring
+over six cycles from 750 us after RUN, and the duty as (Tsco - Tlow) /
+step, with the sample's own Tlow and the typical die's step at that
+temperature. The drift is the duty's move from 27 C with the codes held,
+in %FS of a 0.6 duty span. It leaves out the loop itself, which would
+move b_out with the duty, and the change of the step with the die, both
+of second order. The recorded run simulated the netlists of section 2.
+
+A test shows that a seed draws one die. tests/same_die_check.tcl runs
+sample 5 twice, with Cm at 57 and at 20 and b_out low so that the code
+reaches the SCO only through the shared mirror, and sample 6 once, on the
+kit's cards with trtol 1. It passes when the two runs of sample 5 give
+mean SCO periods over six cycles within 1e-4 of a period and the run of
+sample 6 lies at least ten times that bound away. In the run made by
+`make test` the two runs of sample 5 were 0.874 ns apart against a bound
+of 2.115 ns at a 21.152 us period, and sample 6 was 119.9 ns away.
+
+The sweep ran with REVIEW_JOBS=4. Of its 66 runs on the kit's cards, 62
+ran to their end in 184 to 220 s of CPU each. Four stopped with 'Timestep
+too small' at node vdda as RUN rose (sample 4 at 0 C, 402.88 us; sample 14
+at 0 and 27 C, 225.92 and 386.34 us; sample 18 at 0 C, 395.63 us) and ran
+again on the stand-in cards. Samples 4, 14 and 18 thereby mix the two card
+sets, whose periods differ by 13 %, so they are left out of the drift
+statistics. The figures are listed below per die, from the table the bench
+prints. The offset is the duty at 27 C against the typical die's.
+
+| Die | Duty at 27 C | Offset at 27 C | Drift to 0 C | Drift to 70 C |
+|---|---|---|---|---|
+| typical | 0.5052 | 0 | +0.45 %FS | -0.39 %FS |
+| sample 1 | 0.5061 | +0.14 %FS | -0.32 %FS | +0.37 %FS |
+| sample 2 | 0.5333 | +4.68 %FS | -0.04 %FS | +1.09 %FS |
+| sample 3 | 0.5219 | +2.78 %FS | -0.32 %FS | +1.91 %FS |
+| sample 5 | 0.4557 | -8.25 %FS | +0.16 %FS | -0.80 %FS |
+| sample 6 | 0.4915 | -2.29 %FS | +0.96 %FS | -2.10 %FS |
+| sample 7 | 0.5066 | +0.23 %FS | -0.11 %FS | +0.59 %FS |
+| sample 8 | 0.5192 | +2.32 %FS | +0.09 %FS | +0.93 %FS |
+| sample 9 | 0.4988 | -1.07 %FS | +1.16 %FS | -2.48 %FS |
+| sample 10 | 0.4364 | -11.48 %FS | +0.51 %FS | -1.39 %FS |
+| sample 11 | 0.5167 | +1.91 %FS | +0.02 %FS | -0.58 %FS |
+| sample 12 | 0.5027 | -0.42 %FS | +0.15 %FS | +0.52 %FS |
+| sample 13 | 0.5475 | +7.05 %FS | +0.33 %FS | +0.61 %FS |
+| sample 15 | 0.5514 | +7.69 %FS | -0.39 %FS | -0.39 %FS |
+| sample 16 | 0.5384 | +5.53 %FS | +0.36 %FS | +0.58 %FS |
+| sample 17 | 0.5122 | +1.17 %FS | +0.20 %FS | -1.37 %FS |
+| sample 19 | 0.5248 | +3.26 %FS | -0.32 %FS | +0.09 %FS |
+| sample 20 | 0.4553 | -8.32 %FS | +0.17 %FS | -1.34 %FS |
+
+The statistics printed by the bench follow. The drift beyond the typical
+die's has the same sigma, because the typical die's drift is one value
+subtracted from every sample.
+
+| Figure | 0 C | 27 C | 70 C |
+|---|---|---|---|
+| offset from the typical die, 19 samples | | mean -0.03 %FS, sigma 5.17 %FS | |
+| drift, 17 samples | mean +0.15 %FS, sigma 0.43 %FS, worst +1.16 %FS | | mean -0.22 %FS, sigma 1.21 %FS, worst -2.48 %FS |
+| beyond the typical die, mean magnitude plus 3 sigma | 1.59 %FS | | 3.81 %FS |
+
+The window limits what the sweep resolves. The ratio of the two rings'
+periods still moves by up to 270 ppm between the first and the second
+three cycles of the window, 0.55 %FS of duty, so the mean of a single
+point is uncertain by some 0.3 %FS and a drift, the difference of two
+points, by some 0.4 %FS. The drift's sigma at 0 C, 0.43 %FS, is of the
+order of this resolution. At 70 C the sigma is about three times larger and stands
+above it. A straight line through the 17 samples' drift at 70 C against
+their offset at 27 C, fitted to the table above, has a slope of 0.12 and a
+correlation of 0.54, as the design review's R2 expects from a threshold
+mismatch whose effect grows with Veff, but half the variance lies off that
+line.
+
+To set the gate current's part apart, eight samples ran again on the
+stand-in cards, every point of them and of the typical die, as
+`R2_CARDS=standin REVIEW_NETLIST=<copy of the section 2 netlists>
+tclsh benches/r2_ratio.tcl 3 6 9 10 17 20 2 5`. All 30 runs reached their
+end. The drift to 70 C on the two card sets is listed below.
+
+| Sample | 2 | 3 | 5 | 6 | 9 | 10 | 17 | 20 |
+|---|---|---|---|---|---|---|---|---|
+| kit's cards | +1.09 | +1.91 | -0.80 | -2.10 | -2.48 | -1.39 | -1.37 | -1.34 |
+| stand-in cards | +1.04 | +2.09 | -0.18 | -1.82 | -2.13 | -1.36 | -0.62 | -1.07 |
+
+The drift stays with the gate current off, within 0.75 %FS of the kit's
+figure in every sample, so it comes from the devices' own mismatch and not
+from the gate current across the 2 MOhm line resistors. The eight samples
+on the stand-in cards give a drift sigma of 1.45 %FS at 70 C and 0.50 %FS
+at 0 C.
+
+Against the design review's R2, whose line allows 0.40 %FS of ratio drift,
+the starvers as drawn give about three times that sigma at 70 C. The
+error_mismatch row, each sample trimmed at 27 C and held to 2 %FS at 0 and
+70 C, would then be missed by a die beyond about 1.7 sigma of drift
+alone. The
+miss stands on signoff/pending as r2_ratio_drift. The fallback that the
+design review records, the swap of the rings' starver sets halfway
+through a conversion, cancels a static ring-to-ring mismatch to first
+order and with it its drift; it is not built.

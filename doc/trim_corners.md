@@ -102,3 +102,37 @@ note, section 9). The spare codes are far above the one that the
 specification asks, at these three dies; the mismatch samples and the other
 points of the trim bench are not run yet, and the sign-off's trim bench,
 which keeps the default trtol, still stops on the kit's cards.
+
+## 5. Trimmed points on the stand-in cards
+
+The sign-off's trimmed bench stops on the kit's cards in its ring-only
+characterisation, so its points were run on the stand-in cards, one point
+a command, as `STANDIN_CARDS=FOLDER tclsh tcl/standin.tcl run trimmed tt
+-at "csens=C,vdd=V,temp=T"`, with `-options "trtol=1"` where the default
+stopped. Each point characterises the die at 27 C and 1.0 V, trims it
+(Co 243 and Cm 61 at tt on the stand-in cards, as in section 4), and runs
+the whole macro at the point. The figures are those of the rows error
+(err_pct, 2 %FS), startup (lock_cycle, 64 cycles) and conversion_time
+(conv_ms, 50 ms, asked at 6.5 pF only). The points run are the ends of the
+span at the two extremes of supply and temperature, at tt only, and are
+listed below. They ran on the netlists of the review benches' note,
+section 2, with the square-bit banks.
+
+| Csens | VDD | Temperature | Integration | err_pct | lock_cycle | conv_ms | CPU |
+|---|---|---|---|---|---|---|---|
+| 5.0 pF | 1.1 V | 70 C | default | +0.52 %FS | 1 | 22.67 | 1560 s |
+| 6.5 pF | 1.1 V | 70 C | default | +2.08 %FS | 24 | 23.88 | 1471 s |
+| 5.0 pF | 0.9 V | 0 C | default | stopped at 1.51763 ms, node en, in the whole-macro run | | | |
+| 5.0 pF | 0.9 V | 0 C | trtol 1 | -0.13 %FS | 1 | 16.17 | 2975 s |
+| 6.5 pF | 0.9 V | 0 C | default | stopped at 0.2219 ms, node en, in the whole-macro run | | | |
+| 6.5 pF | 0.9 V | 70 C | default | stopped at 4.143 ms, node xbias.pdiode, in the whole-macro run | | | |
+
+Every point that ran locked within 24 cycles and converts in under 24 ms.
+The error at 6.5 pF, 1.1 V and 70 C misses the 2 %FS line by 0.08 %FS.
+These are stand-in figures. The stand-in's bound of 0.32 %FS on the duty
+holds at tt, 1.0 V and 27 C only (note on the error bound of the stand-in
+cards, sections 3 and 4), and at 70 C the gate current that the stand-in
+leaves out grows, so the error figures at 70 C are not bounded. The other
+points of the error row (the inner loads, and the combinations of 0.9 V
+with 70 C and 1.1 V with 0 C), the ss and ff corners and the mismatch
+samples of error_mismatch are not run.
