@@ -13,37 +13,9 @@ foreach name {rings banks core} {
 # ---------------------------------------------------------------------------
 # Reference netlist: grosc_core without the estimated wire loads
 # ---------------------------------------------------------------------------
-proc reference {root out} {
-    set text {}
-    foreach cell {stage stage_load tapbuf bias cobank cmbank} {
-        set f [open [file join $root build netlist $cell.spice]]
-        append text [read $f] "\n"
-        close $f
-    }
-    foreach name {ring grosc_core} {
-        set f [open [file join $root spice $name.spice]]
-        set lines [split [read $f] "\n"]
-        close $f
-        set joined {}
-        foreach line $lines {
-            if {[string match "+*" $line] && [llength $joined]} {
-                lset joined end "[lindex $joined end] [string range $line 1 end]"
-            } else {
-                lappend joined $line
-            }
-        }
-        foreach line $joined {
-            set word [string tolower [lindex $line 0]]
-            if {[string match .include* $word]} continue
-            if {[string match *cparasitic* $line]} continue
-            append text $line "\n"
-        }
-    }
-    set f [open [file join $out grosc_core_reference.spice] w]
-    puts -nonewline $f $text
-    close $f
-}
-reference $root $out
+source [file join $root layout reference.tcl]
+write_reference $root [file join $out grosc_core_reference.spice] \
+    {stage stage_load tapbuf bias cobank cmbank} {}
 
 # ---------------------------------------------------------------------------
 # Check configuration for signoff, DRC and LVS of this cell only

@@ -13,42 +13,10 @@ source [file join $root layout rings.tcl]
 # ---------------------------------------------------------------------------
 # The banks are drawn apart, so their instances and the estimated wire loads
 # are dropped and DTOP becomes a port, as SENSE is.
-proc reference {root out} {
-    set text {}
-    foreach cell {stage stage_load tapbuf bias} {
-        set f [open [file join $root build netlist $cell.spice]]
-        append text [read $f] "\n"
-        close $f
-    }
-    foreach name {ring grosc_core} {
-        set f [open [file join $root spice $name.spice]]
-        set lines [split [read $f] "\n"]
-        close $f
-        set joined {}
-        foreach line $lines {
-            if {[string match "+*" $line] && [llength $joined]} {
-                lset joined end "[lindex $joined end] [string range $line 1 end]"
-            } else {
-                lappend joined $line
-            }
-        }
-        foreach line $joined {
-            set word [string tolower [lindex $line 0]]
-            if {[string match .include* $word]} continue
-            if {[string match *cparasitic* $line]} continue
-            if {$word in {xco xcm}} continue
-            if {$word eq ".subckt" && [lindex $line 1] eq "grosc_core"} {
-                set line ".subckt grosc_rings VDD VSS IBIAS EN SENSE DTOP STAP STAPB DTAP DTAPB RUN"
-            }
-            if {$word eq ".ends" && [lindex $line 1] eq "grosc_core"} {set line ".ends grosc_rings"}
-            append text $line "\n"
-        }
-    }
-    set f [open [file join $out grosc_rings_reference.spice] w]
-    puts -nonewline $f $text
-    close $f
-}
-reference $root $out
+source [file join $root layout reference.tcl]
+write_reference $root [file join $out grosc_rings_reference.spice] \
+    {stage stage_load tapbuf bias} {xco xcm} \
+    ".subckt grosc_rings VDD VSS IBIAS EN SENSE DTOP STAP STAPB DTAP DTAPB RUN"
 
 # ---------------------------------------------------------------------------
 # Check configuration for signoff, DRC and LVS of this cell only
