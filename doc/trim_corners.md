@@ -115,8 +115,9 @@ the whole macro at the point. The figures are those of the rows error
 (err_pct, 2 %FS), startup (lock_cycle, 64 cycles) and conversion_time
 (conv_ms, 50 ms, asked at 6.5 pF only). The points run are the ends of the
 span at the two extremes of supply and temperature, at tt only, and are
-listed below. They ran on the netlists of the review benches' note,
-section 2, with the square-bit banks.
+listed below. The runs at 6.5 pF and 0.9 V simulated the bank bits as
+units (capacitor bank layout, section 5), the others the netlists of the
+review benches' note, section 2, with each bit one square MIM.
 
 | Csens | VDD | Temperature | Integration | err_pct | lock_cycle | conv_ms | CPU |
 |---|---|---|---|---|---|---|---|
@@ -125,9 +126,11 @@ section 2, with the square-bit banks.
 | 5.0 pF | 0.9 V | 0 C | default | stopped at 1.51763 ms, node en, in the whole-macro run | | | |
 | 5.0 pF | 0.9 V | 0 C | trtol 1 | -0.13 %FS | 1 | 16.17 | 2975 s |
 | 6.5 pF | 0.9 V | 0 C | default | stopped at 0.2219 ms, node en, in the whole-macro run | | | |
+| 6.5 pF | 0.9 V | 0 C | trtol 1 | +0.13 %FS | 1 | 17.02 | 3038 s |
 | 6.5 pF | 0.9 V | 70 C | default | stopped at 4.143 ms, node xbias.pdiode, in the whole-macro run | | | |
 
-Every point that ran locked within 24 cycles and converts in under 24 ms.
+Every point that ran locked within 24 cycles and converts in under 24 ms
+at 6.5 pF.
 The error at 6.5 pF, 1.1 V and 70 C misses the 2 %FS line by 0.08 %FS.
 These are stand-in figures. The stand-in's bound of 0.32 %FS on the duty
 holds at tt, 1.0 V and 27 C only (note on the error bound of the stand-in
