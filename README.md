@@ -58,7 +58,7 @@ reasons.
 | Ring-ratio drift from a 27 C trim, codes held, 17 mismatch samples | sigma 0.43 %FS to 0 C and 1.21 %FS to 70 C, worst -2.48 %FS; missed, on pending | R2: 0.40 %FS | schematic, kit's cards, trtol 1 | make review-r2, doc/review_benches.md section 10 |
 | Offset at 27 C over 19 mismatch samples, mid codes of the typical trim | sigma 5.17 %FS | offset, reported | as above | as above |
 | One seed draws one die: SCO period of two runs of sample 5 | 0.874 ns apart at 21.152 us (bound 2.115 ns); sample 6 119.9 ns away | same-die test | schematic, kit's cards, trtol 1 | tests/same_die_check.tcl in make test |
-| Trimmed macro at tt, 5.0 and 6.5 pF, at 1.1 V 70 C and at 0.9 V 0 C | error -0.13 to +2.08 %FS (6.5 pF, 1.1 V, 70 C misses by 0.08 %FS), lock by cycle 24, 17.02 to 23.88 ms a conversion at 6.5 pF | error, startup, conversion_time | schematic, stand-in cards | tcl/standin.tcl run trimmed, doc/trim_corners.md section 5 |
+| Trimmed macro at tt, 5.0 and 6.5 pF, at 1.1 V 70 C and at 0.9 V 0 C, and 6.5 pF at 0.9 V 70 C | error -0.13 to +2.08 %FS (6.5 pF, 1.1 V, 70 C misses by 0.08 %FS), lock by cycle 24, 17.02 to 23.88 ms a conversion at 6.5 pF | error, startup, conversion_time | schematic, stand-in cards | tcl/standin.tcl run trimmed, doc/trim_corners.md section 5 |
 | Cell decks at five crossings of process, passives, supply and temperature | dff and lshift pass at all; tapbuf misses its delay window at all and 30 nA at the two ff crossings; banks miss the 2 mV own step at the two ff crossings | cell decks' own gates | schematic, kit's cards | make crossings, doc/crossings.md |
 | Kit's flip-flop stops under slow edges | 2 of 28 (stand-in 0 of 28) | tool rows' case | schematic | make tool-stop |
 | Reading at 50 %RH, mid codes | duty 0.449, 5.62 pF | none (untrimmed) | schematic, stand-in cards, trtol 1 | make reading |

@@ -114,8 +114,8 @@ stopped. Each point characterises the die at 27 C and 1.0 V, trims it
 the whole macro at the point. The figures are those of the rows error
 (err_pct, 2 %FS), startup (lock_cycle, 64 cycles) and conversion_time
 (conv_ms, 50 ms, asked at 6.5 pF only). The points run are the ends of the
-span at the two extremes of supply and temperature, at tt only, and are
-listed below. The runs at 6.5 pF and 0.9 V simulated the bank bits as
+span at the two extremes of supply and temperature, and 6.5 pF at 0.9 V
+and 70 C, at tt only, and are listed below. The runs at 6.5 pF and 0.9 V simulated the bank bits as
 units (capacitor bank layout, section 5), the others the netlists of the
 review benches' note, section 2, with each bit one square MIM.
 
@@ -128,14 +128,18 @@ review benches' note, section 2, with each bit one square MIM.
 | 6.5 pF | 0.9 V | 0 C | default | stopped at 0.2219 ms, node en, in the whole-macro run | | | |
 | 6.5 pF | 0.9 V | 0 C | trtol 1 | +0.13 %FS | 1 | 17.02 | 3038 s |
 | 6.5 pF | 0.9 V | 70 C | default | stopped at 4.143 ms, node xbias.pdiode, in the whole-macro run | | | |
+| 6.5 pF | 0.9 V | 70 C | trtol 1 | +0.13 %FS | 1 | 17.46 | 2618 s |
 
 Every point that ran locked within 24 cycles and converts in under 24 ms
 at 6.5 pF.
-The error at 6.5 pF, 1.1 V and 70 C misses the 2 %FS line by 0.08 %FS.
+The error at 6.5 pF, 1.1 V and 70 C misses the 2 %FS line by 0.08 %FS,
+while at 0.9 V and 70 C the same load reads +0.13 %FS. The two runs
+differ in their integration and in the bank netlists as well as in the
+supply, and that difference was not run apart.
 These are stand-in figures. The stand-in's bound of 0.32 %FS on the duty
 holds at tt, 1.0 V and 27 C only (note on the error bound of the stand-in
 cards, sections 3 and 4), and at 70 C the gate current that the stand-in
 leaves out grows, so the error figures at 70 C are not bounded. The other
-points of the error row (the inner loads, and the combinations of 0.9 V
-with 70 C and 1.1 V with 0 C), the ss and ff corners and the mismatch
+points of the error row (the inner loads, 5.0 pF at 0.9 V and 70 C, and
+1.1 V with 0 C), the ss and ff corners and the mismatch
 samples of error_mismatch are not run.
