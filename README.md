@@ -121,16 +121,22 @@ failed stands on signoff/pending.
 ngspice 45 with the kit's PSP cards stops with "Timestep too small" in the
 whole macro with its default truncation-error setting (trtol 7). With trtol 1
 the kit's cards carried the macro at tt at one load, at about five times the
-time points, so the loop bench runs with trtol 1. In the sign-off its 6.5 pF
-run still stopped at 6.351 ms, so function_typical and power stand on
-signoff/pending as tool rows with the one-load figures. The ring-only and
+time points, so the loop bench runs with trtol 1. Its 6.5 pF run stopped
+at 6.351 ms in the sign-off while each bit of the banks was one square MIM.
+With the bits drawn as units, the CI run on a clean clone of commit 9ee8bcb
+carried both loads through on the kit's cards, so function_typical (span
+0.605) and power (1.587 uW) are met and no longer stand on the pending list.
+The stop depends on the path of the integration, not on the circuit, and
+may come back with another netlist (doc/whole_macro_timestep.md). The
+ring-only and
 trimmed benches, whose many points CI could not hold at that cost, keep the
 default and stand there as tool rows too (doc/whole_macro_timestep.md).
 
 CI (.ci/run) builds the netlists, runs the tests, runs the sign-off whole and
 prints signoff/pending. Beside the sign-off it runs the loop bench on the
-stand-in cards at tt (`make standin BENCH=loop CORNER=tt`), because the loop
-rows are tool rows, and prints its figures against those rows' limits; a
+stand-in cards at tt (`make standin BENCH=loop CORNER=tt`), as a check of
+the loop rows that does not depend on the kit's cards, and prints its
+figures against those rows' limits; a
 miss there is listed and does not fail CI, a run that does not reach its
 end does. Its wall time and the CPU of the runs are recorded
 below from the runs that made them.
@@ -140,6 +146,7 @@ The CPU figures below come from ngspice's transient analysis time of the named r
 | Run | Figure | Source |
 |---|---|---|
 | whole CI run, clean clone of the commit that put the stand-in loop bench into CI | 4479 s wall (75 minutes), SIGNOFF OPEN; the sign-off's loop bench stopped again at 6.351 ms in its 6.5 pF run (node en) | 8 cores, shared with other runs |
+| whole CI run, clean clone of commit 9ee8bcb | 3369 s wall (56 minutes), SIGNOFF OPEN, make test 278 passed, 0 failed; the sign-off's loop bench ran both loads on the kit's cards: span 0.605, 1.587 uW | 8 cores |
 | stand-in loop bench at tt in that CI run | span 0.605 (0.172 to 0.777), core power 1.79 uW, 0 late b_out changes, node 1 0.26 mV off its rail, 6.6 CPU-s per DCO cycle | stand-in cards, trtol 1 |
 | whole macro, trtol 1, per DCO cycle | 9.1 s (aim 0.45 s, ceiling 1 s) | kit's cards, tt, 5.0 pF, make loop-corners CARDS=kit |
 | ring-only characterisation of one trim point, windows after the lines settle (1.75 ms a run) | 535 s on the stand-in cards, 840 s on the kit's cards with trtol 1 | tt, tclsh tcl/standin.tcl run trim tt, doc/trim_corners.md section 4 |

@@ -72,3 +72,14 @@ Both corners were therefore run again with codes that bring both loads within ra
 Each run was made with `tclsh tcl/standin.tcl run loop_load CORNER -deck benches/review/loop_load.sp -post "tclsh benches/review/loop_load_post.tcl" -at csens=LOAD,co=CO,cm=CM` and `-cards kit` or the stand-in default, with tstop=10e-3 added on the kit's cards. The runner then stopped at its reading of the figures, on ngspice's line 'Stack = 0 bytes.', which it now passes over, so the figures above come from the same post script run again on each run's folder. The codes are no trim: at ss the fit's Cm slope was wrong in sign, so only Co was moved from mid code. At ff the kit's cards give the duty that their own fit predicts at 6.5 pF (0.813 against 0.800), and the stand-in cards the duties of their own fit (0.191 and 0.797 against 0.2 and 0.8). Every corner and load has now run from enable through lock and at least 256 measured cycles on one card set or the other, with no late b_out change: tt at both loads and ff at 6.5 pF on the kit's cards, ss at both loads and ff at 5.0 pF on the stand-in cards. The kit's cards stopped the ff run at 5.0 pF at 5.519 ms, after the run at mid codes had held 6.3 ms.
 
 The first stand-in runs with the default trtol were made before the runner named its deck log run.log and before the decks printed 15 digits, so their figures above come from their own logs and records with repeated time points merged. At ss the kit's cards stop even with trtol 1, so the ss figures come from the stand-in cards with trtol 1.
+
+## 5. The sign-off's loop bench after the bank change
+
+The sign-off's loop bench (trtol 1, kit's cards, tt) stopped at 6.351 ms in
+its 6.5 pF run in every CI run while each bank bit was one square MIM. After
+the bits became units of the bit 0 size, the CI run on a clean clone of
+commit 9ee8bcb carried both loads through: span 0.605 and core power
+1.587 uW, both rows met. The circuit moved by less than 0.1 % of each bit,
+so the stop follows the path of the integration rather than the circuit,
+and another netlist may bring it back. The rows then fail CI, since they
+have been met.
