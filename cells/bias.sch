@@ -360,14 +360,14 @@ C {lab_pin.sym} 5300 190 0 0 {name=l252 lab=bypassb}
 C {lab_pin.sym} 5340 220 0 1 {name=l253 lab=VSS}
 C {lab_pin.sym} 5340 190 0 1 {name=l254 lab=VSS}
 T {SCO lines} 6000 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6020 -200 0 0 {name=RNS w=0.5e-6 l=676e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 6020 -200 0 0 {name=RNS w=0.5e-6 l=312e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 6020 -230 0 0 {name=l255 lab=IBIAS}
 C {lab_pin.sym} 6020 -170 0 0 {name=l256 lab=NBS}
-T {2 MOhm: with the 30 pF of starver gates, a kick from the other ring is attenuated about 60 times at 50 kHz} 6060 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6020 -70 0 0 {name=RPS w=0.5e-6 l=676e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
+T {1 MOhm: with the starver gates the other ring's kick is attenuated about 25 times at 55 kHz, and the gate current drops half the 2 MOhm line's} 6060 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 6020 -70 0 0 {name=RPS w=0.5e-6 l=312e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 6020 -100 0 0 {name=l257 lab=pdiode}
 C {lab_pin.sym} 6020 -40 0 0 {name=l258 lab=PBS}
-T {2 MOhm, as the NMOS line} 6060 -80 0 0 0.2 0.2 {}
+T {1 MOhm, as the NMOS line} 6060 -80 0 0 0.2 0.2 {}
 C {lv_nmos.sym} 6020 60 0 0 {name=MB1 w=0.3e-6 l=0.13e-6}
 C {lab_pin.sym} 6040 30 0 1 {name=l259 lab=IBIAS}
 C {lab_pin.sym} 6000 60 0 0 {name=l260 lab=bypassb}
@@ -380,11 +380,11 @@ C {lab_pin.sym} 6000 190 0 0 {name=l264 lab=bypass}
 C {lab_pin.sym} 6040 220 0 1 {name=l265 lab=pdiode}
 C {lab_pin.sym} 6040 190 0 1 {name=l266 lab=VDD}
 T {DCO lines} 6700 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6720 -200 0 0 {name=RND w=0.5e-6 l=676e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 6720 -200 0 0 {name=RND w=0.5e-6 l=312e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 6720 -230 0 0 {name=l267 lab=IBIAS}
 C {lab_pin.sym} 6720 -170 0 0 {name=l268 lab=NBD}
 T {matched to the SCO resistors and interleaved with them} 6760 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 6720 -70 0 0 {name=RPD w=0.5e-6 l=676e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 6720 -70 0 0 {name=RPD w=0.5e-6 l=312e-6 model=rhigh body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 6720 -100 0 0 {name=l269 lab=pdiode}
 C {lab_pin.sym} 6720 -40 0 0 {name=l270 lab=PBD}
 C {lv_nmos.sym} 6720 60 0 0 {name=MB3 w=0.3e-6 l=0.13e-6}

@@ -74,9 +74,9 @@ xmm10 nm9    ibias 0   0 sg13_lv_nmos w=1.27e-6 l=10e-6 ng=1 m=1 as=4.318e-13 ad
 xmq1  pq1    pdiode vbias vbias sg13_lv_pmos w=2e-6 l=10e-6 ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 xmq2  pdiode pdiode pq1   vbias sg13_lv_pmos w=2e-6 l=10e-6 ng=1 m=1 as=6.8e-13 ad=6.8e-13 ps=4.68e-06 pd=4.68e-06
 
-* each line through its 2 MOhm, loaded by one ring's starver gates
-xrnb ibias  nb 0 rhigh w=0.5e-6 l=676e-6 m=1 b=0
-xrpb pdiode pb 0 rhigh w=0.5e-6 l=676e-6 m=1 b=0
+* each line through its 1 MOhm, loaded by one ring's starver gates
+xrnb ibias  nb 0 rhigh w=0.5e-6 l=312e-6 m=1 b=0
+xrpb pdiode pb 0 rhigh w=0.5e-6 l=312e-6 m=1 b=0
 xcnb nb 0     cap_cmim w=123.8e-6 l=123.8e-6 m=1           $ about 23 pF
 xcpb pb vbias cap_cmim w=70.7e-6  l=70.7e-6  m=1           $ about 7.5 pF
 
