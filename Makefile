@@ -57,9 +57,11 @@ layout-png: layout
 
 # One reading outside the sign-off. It runs on the stand-in cards, because the
 # kit's cards stopped it at 4.78 ms even with trtol 1, and its figures say so.
+# Its progress counts cycles from enable at the 19.3 us mean DCO period that
+# the stand-in cards give at tt, so the count is an estimate.
 reading: netlist
 	tclsh tcl/standin.tcl run reading tt -deck benches/reading.sp -post "tclsh benches/reading_post.tcl" \
-	    -cards standin -sample "" -at "" -command "" -cell ""
+	    -cards standin -sample "" -at "" -command "" -cell "" -progress 19.3e-6
 
 test: netlist
 	tclsh tests/run.tcl
@@ -81,13 +83,21 @@ clean:
 # copy to run instead), runs REVIEW_JOBS ngspice at a time (2 unless set)
 # and builds the stand-in cards in STANDIN_CARDS, so two benches at once
 # need two STANDIN_CARDS folders.
-.PHONY: review-r2 review-r3 review-bias standin-bound review-tran
+.PHONY: review-r2 review-r3 review-bias review-lines standin-bound review-tran
 
 review-r1: netlist
 	tclsh benches/r1_ring.tcl tt ss ff ss_high ff_low
 
 review-r3: netlist
 	tclsh benches/r3_coupling.tcl a b c
+
+# The DCO's period against set b_out patterns (note on the pattern memory of
+# the DCO); PATTERN_CORNERS names the corners, tt unless set.
+PATTERN_CORNERS :=
+
+.PHONY: review-pattern
+review-pattern: netlist
+	tclsh benches/pattern.tcl $(PATTERN_CORNERS)
 
 # The ring ratio of mismatch samples at 0, 27 and 70 C; R2_SAMPLES lists
 # the samples run (1 to 20 unless set).
@@ -99,12 +109,22 @@ review-r2: netlist
 review-bias: netlist
 	tclsh benches/bias_lines.tcl
 
+# Bias line kicks and settling after RUN, at tt and ff unless LINES_CORNERS
+# names corners
+LINES_CORNERS :=
+
+review-lines: netlist
+	tclsh benches/line_kicks.tcl $(LINES_CORNERS)
+
 standin-bound: netlist
 	tclsh benches/standin_bound.tcl
 
-# Integration settings by the duty error they cause, on the stand-in cards
+# Integration settings by the duty error they cause, on the kit's and the
+# stand-in cards; TRAN_CARDS narrows the cards (kit standin unless set)
+TRAN_CARDS := kit standin
+
 review-tran: netlist standin-cards
-	tclsh benches/review/tran_settings.tcl
+	tclsh benches/review/tran_settings.tcl $(TRAN_CARDS)
 
 # --------------------------------------------------------------------------
 # Stand-in cards
@@ -114,7 +134,7 @@ review-tran: netlist standin-cards
 # with the gate current off, e.g. make standin BENCH=loop CORNER=tt. The
 # copy lies outside the repository and is never committed. DECK and POST,
 # or COMMAND and CELL, run a bench that signoff/grosc.toml does not hold.
-STANDIN_CARDS ?= /tmp/grosc-standin-cards
+STANDIN_CARDS ?= $(CURDIR)/build/standin-cards
 export STANDIN_CARDS
 
 # Set on the command line only, so that the environment cannot leak in.
@@ -126,12 +146,13 @@ DECK    :=
 POST    :=
 COMMAND :=
 CELL    :=
+PROGRESS :=
 
 .PHONY: standin standin-cards standin-rows tool-stop
 
 standin: netlist
 	tclsh tcl/standin.tcl run "$(BENCH)" "$(CORNER)" -sample "$(SAMPLE)" -at "$(AT)" \
-	    -deck "$(DECK)" -post "$(POST)" -command "$(COMMAND)" -cell "$(CELL)"
+	    -deck "$(DECK)" -post "$(POST)" -command "$(COMMAND)" -cell "$(CELL)" -progress "$(PROGRESS)"
 
 # A bench on the stand-in cards, its figures set against the rows
 standin-rows: netlist

@@ -17,6 +17,13 @@ source [file join $macro::root tcl trim.tcl]
 # Writes DECK (a list of lines) to FOLDER/NAME.sp, runs ngspice there and
 # adds its CPU seconds to macro::cpu. Any error line in the log fails.
 proc macro::run {folder name deck} {
+    finish [start $folder $name $deck]
+}
+
+# Starts ngspice on DECK in FOLDER and returns the run, for finish. Runs
+# started one after the other go side by side, one thread each.
+proc macro::start {folder name deck} {
+    file mkdir $folder
     set path [file join $folder "$name.sp"]
     set handle [open $path w]
     puts $handle [join $deck \n]
@@ -25,7 +32,16 @@ proc macro::run {folder name deck} {
     set log [file join $folder "$name.log"]
     set times [file join $folder "$name.cpu"]
     set script {cd "$(dirname "$0")"; TIMEFORMAT='%U %S'; { time ngspice -b "$0" > "$1" 2>&1 ; } 2> "$2"}
-    set failed [catch {exec bash -c $script $path $log $times} message]
+    set pipe [open [list | bash -c $script $path $log $times] r]
+    return [dict create name $name pipe $pipe log $log times $times]
+}
+
+# Waits for a run of start and checks its log.
+proc macro::finish {run} {
+    variable cpu
+    set name [dict get $run name]
+    set log  [dict get $run log]
+    set failed [catch {close [dict get $run pipe]} message]
     set text [read [set handle [open $log]]][close $handle]
     foreach pattern {{Timestep too small.*} {simulation\(s\) aborted} {^Error.*} {no such vector.*}} {
         if {[regexp -line -- $pattern $text line]} {
@@ -35,8 +51,7 @@ proc macro::run {folder name deck} {
     if {$failed} {
         error "ngspice failed on $name: $message (see $log)"
     }
-    variable cpu
-    set cpu [expr {$cpu + [tcl::mathop::+ {*}[read [set handle [open $times]]]]}][close $handle]
+    set cpu [expr {$cpu + [tcl::mathop::+ {*}[read [set handle [open [dict get $run times]]]]]}][close $handle]
 }
 
 # --------------------------------------------------------------------------
@@ -86,6 +101,67 @@ proc macro::session {name runs {overrides {}}} {
         }
     }
     return $files
+}
+
+# --------------------------------------------------------------------------
+# Loop runs at one load each
+# --------------------------------------------------------------------------
+
+# A whole-macro deck at mid codes from enable to STOP, with the nodes that
+# loop_figures reads. The kit's cards stop the macro near RUN with
+# ngspice's default trtol of 7 and carry it with trtol 1, at about five
+# times the time points.
+proc macro::loop_deck {title csens stop file} {
+    variable root
+    global env
+    set vectors {v(clk) v(bout) v(xdut.b_out) v(xdut.dtap) v(xdut.xcore.dtop) v(vdda) v(vddl) i(vdda) i(vddl)}
+    return [list "* $title" \
+        ".include \"$env(SIGNOFF_HEADER)\"" \
+        ".include \"$env(SIGNOFF_NETLIST)\"" \
+        ".include \"[file join $root benches fixture.spice]\"" \
+        ".param rh = 50" ".param csens = $csens" ".param co = 256" ".param cm = 64" \
+        ".param t_enable = 10e-6" \
+        ".control" "save time $vectors" "set wr_singlescale" "set wr_vecnames" "option numdgt=15" \
+        "option trtol=1" \
+        "tran 1u $stop 0 2u" "wrdata $file $vectors" "rusage all" ".endc" ".end"]
+}
+
+# Runs each load of LOADS (name, csens and stop) as its own ngspice
+# process in its own folder under the run folder, all side by side, and
+# returns the loop figures of each by name. Every run is waited for, and
+# any that failed then fails the bench.
+proc macro::loop_loads {loads} {
+    global env
+    set runs {}
+    foreach {name csens stop} $loads {
+        set folder [file join $env(SIGNOFF_DIR) $name]
+        set file [file join $folder loop.txt]
+        set deck [loop_deck "grosc loop at $csens F" $csens $stop $file]
+        lappend runs $name [start $folder loop $deck] $file
+    }
+
+    set failures {}
+    set figures [dict create]
+    foreach {name run file} $runs {
+        if {[catch {finish $run} message]} {
+            lappend failures "$name: $message"
+            continue
+        }
+        set times [analysis_times [dict get $run log]]
+        if {[llength $times] != 1} {
+            lappend failures "$name: the log holds [llength $times] transient analysis times, 1 expected"
+            continue
+        }
+        if {[catch {loop_figures $file [lindex $times 0]} result]} {
+            lappend failures "$name: $result"
+            continue
+        }
+        dict set figures $name $result
+    }
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
+    return $figures
 }
 
 # --------------------------------------------------------------------------

@@ -12,6 +12,8 @@ set bits   [measure::bits $cycles]
 set first  [expr {max([measure::lock_cycle $bits 16] - 1, $settle_cycles)}]
 set duty   [measure::duty $bits $first $measure_cycles]
 
+measure::print cycles [llength $cycles]
+
 # untrimmed mid codes: the reading assumes the designed line
 measure::print duty $duty
 measure::print reading_pf [expr {5.0 + 1.5 * ($duty - 0.2) / 0.6}]

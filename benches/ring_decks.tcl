@@ -62,7 +62,7 @@ proc decks::kit_folder {} {
 proc decks::standin_folder {} {
     global env
     if {![info exists env(STANDIN_CARDS)] || $env(STANDIN_CARDS) eq ""} {
-        set env(STANDIN_CARDS) /tmp/grosc-standin-cards
+        set env(STANDIN_CARDS) [standin::default_cards]
     }
     return [file normalize $env(STANDIN_CARDS)]
 }

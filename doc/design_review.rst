@@ -32,11 +32,13 @@ it. Where that test has not run yet, the table says so.
      - stage_load is built with k = 6 (section 3, R1 again). The DCO ring
        bench at four codes from the top, b_out high, at tt, ss, ff, ss at
        1.1 V and ff at 0.9 V (make review-r1, review benches note section
-       3): node 1 starts each edge within 1.76 mV of VSS at every corner,
-       against 2 mV. Its period against load is not yet resolved: the
+       3), with the 1 MOhm lines: node 1 starts each edge within 1.49 mV of
+       VSS at tt, ss, ff and ss at 1.1 V, and 2.029 mV at ff at 0.9 V
+       against 2 mV, a miss on pending (r1_edge_start; 1.752 mV with the
+       2.2 MOhm lines). Its period against load is not yet resolved: the
        periods still move in its window (pending, r1_period_linearity). The
        loop bench prints node 1's distance from its rail at every Cm change:
-       0.26 mV at tt on the kit's cards. The error rows stand on pending.
+       0.31 mV at tt on the kit's cards. The error rows stand on pending.
    * - R2
      - A ring-to-ring sigma(dVt) of 0.5 mV gives 0.6 %FS of ratio drift after
        trim at one sigma, and the budget passes 2 %.
@@ -77,9 +79,10 @@ it. Where that test has not run yet, the table says so.
      - k = 6 is built. The loop bench prints node 1's distance from its rail
        at each Cm change (0.26 mV at tt, kit's cards). The DCO ring bench
        prints it at the clock edge at each corner (review benches note
-       section 3): within 0.8 mV at tt and ss, 2.145 mV at ff and 2.887 mV
-       at ff, 0.9 V, 70 C, against 2 mV, a miss that stands on pending
-       (r6_clock_rail).
+       section 3), with the 1 MOhm lines: within 0.9 mV at tt and ss, up to
+       2.220 mV at ff and 3.063 mV at ff, 0.9 V, 70 C (2.919 mV on the kit's
+       cards), against 2 mV, a miss that stands on pending (r6_clock_rail;
+       2.145 and 2.887 mV with the 2.2 MOhm lines).
    * - R7
      - The 8-bit Co bank had no code to spare past +2.7 sigma at ff and bcs.
      - medium
@@ -133,14 +136,14 @@ figure below is a schematic figure, and each names its cards.
      - high
      - Ring-only characterisation, a window from the detected lock, fewer
        bank devices (98 to 25), integration settings chosen by duty error.
-     - Not met. Ring-only runs cost 2.6 CPU-s per cycle and the whole macro
-       with trtol 1 about 9 (loaded machine), against 1 (note on the
-       integration settings). On signoff/pending as cpu_budget.
+     - Not met. Ring-only runs cost 5.6 CPU-s per cycle on the kit's cards
+       and the whole macro with trtol 1 about 8 (loop bench, tt), against 1
+       (note on the integration settings). On signoff/pending as cpu_budget.
    * - R12
      - 1.2 nF of MIM decoupling, 0.83 mm2.
      - high
-     - 2 MOhm rhigh lines with the starvers' gates as the capacitance and no
-       MIM decoupling.
+     - 1 MOhm rhigh lines (2 MOhm until R25) with the starvers' gates as the
+       capacitance and no MIM decoupling.
      - The bias cell holds no decoupling (0 mm2). The line offsets from the
        diodes at 0, 27 and 70 C are make review-bias (review benches note).
    * - R13
@@ -171,10 +174,13 @@ figure below is a schematic figure, and each names its cards.
    * - R17
      - A 25 kOhm line resistor cannot isolate the rings.
      - high
-     - 2 MOhm matched resistors. The bypass opens about 0.17 ms after RUN,
-       so the lines settle at their running average first.
-     - make review-r3. The lines' own kicks of 25 to 46 mV are recorded in the
-       note on bias line kicks and stand on pending.
+     - 2 MOhm matched resistors, 1 MOhm since R25. The bypass opens about
+       0.17 ms after RUN, so the lines settle at their running average first.
+     - make review-r3, again with the 1 MOhm lines: R3 part a moves the
+       SCO's period by up to 55.57 ns with the DCO's state against 2 ns
+       (47.65 ns with 2 MOhm), on pending as r3_sco_dco_state. make
+       review-lines: the lines' own kicks of 38 to 40 mV (NB) and 24 to
+       26 mV (PB) stand on pending (line_kicks).
    * - R18
      - A keeper to VDD steps node 1 by 0.35 V.
      - high
@@ -210,7 +216,58 @@ figure below is a schematic figure, and each names its cards.
      - START held until DONE, a two-flop synchroniser.
      - Not built yet (counter on pending).
 
-3. Changes to the architecture
+3. Review of the corners work
+=============================
+
+The landed design was read and run again after the corners work. The
+findings below are those built against so far. R21, R22, R24 and R26 are
+not built yet, and their rows stand on signoff/pending or in the records
+of the ring-ratio sweep and the bank layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - CI takes 56 to 84 minutes against 45, because the loop bench runs
+       its two loads one after the other beside a stand-in loop bench.
+     - high
+     - The loop bench is a command bench that runs both loads side by side
+       as two one-thread ngspice processes. The stand-in loop bench left CI.
+       A faster integration setting only where its duty error against
+       reltol 1e-5 stays within 0.08 %FS.
+     - CI's recorded wall time (README, section 5). The comparison of
+       settings (note on the integration settings, section 7): on the kit's
+       cards trap and trtol 3 stop the ring-only deck at or after RUN, and
+       trap stops the whole macro at both loads, so the loop bench keeps
+       gear, reltol 1e-4 and trtol 1.
+   * - R25
+     - Each ring's bias lines carry a pattern memory and a large
+       gate-current drop.
+     - medium
+     - 1 MOhm matched and interleaved line resistors (rhigh 0.5/312 um).
+       The real-number model carries the memory term where it exceeds
+       0.1 %FS.
+     - make review-lines on the kit's cards (note on bias line kicks): the
+       lines settle within 0.5 mV 272 to 330 us after RUN at tt and ff
+       (348 to 483 us with 2.2 MOhm), and the gate current drops 11.7 to
+       11.8 mV on NB and 2.1 to 2.2 mV on PB at ff, 70 C (22.8 to 22.9 and
+       4.6 to 4.7 mV). The kicks within a cycle stay 38 to 40 mV on NB and
+       24 to 26 mV on PB, and the diode nodes carry 10 to 20 mV (6 to
+       15 mV). make review-r3 and make review-r1 again (R3, R1 and R6
+       above). make review-pattern on the kit's cards (note on the pattern
+       memory of the DCO): the DCO's period depends on earlier b_out values
+       by up to 17.2 %FS at tt and 8.6 %FS at ff, above 0.1 %FS for 15 and
+       8 cycles, and by 0.062 %FS at most over a whole repetition of a
+       pattern. The model's term is not built yet (pending,
+       pattern_memory).
+
+4. Changes to the architecture
 ==============================
 
 The second repair changed the plan in four places, each measured in the notes
@@ -221,3 +278,6 @@ line bypass from a second one 0.17 ms later. The banks have no PMOS halves
 and no gating logic, because their switches never conduct with a PMOS and
 the code switches sit in series with one b_out switch (banks note). The
 loop bench runs with trtol 1.
+
+After the corners work the line resistors went from 2.2 to 1.0 MOhm, and
+the loop bench became a command bench that runs its two loads side by side.

@@ -1101,13 +1101,13 @@ proc rings::marker_cell {file cell rects} {
     close $f
 }
 
-# Four rhigh lines of 26 segments each in series, interleaved one strip per
+# Four rhigh lines of 12 segments each in series, interleaved one strip per
 # resistor in the order below. Both ends of every resistor lie at the bottom.
 proc rings::line_resistors {yb markers} {
     set order {RNS RND RPS RPD}
     set ends  {RNS {NBS IBIAS} RND {IBIAS NBD} RPS {PBS pdiode} RPD {pdiode PBD}}
     set track {NBS 170.3 IBIAS 170.3 NBD 170.3 PBS 169.6 pdiode 169.6 PBD 169.6}
-    set segments 26
+    set segments 12
     set pitch 1.2
     set count [expr {4 * $segments}]
     set u0 [expr {-($count - 1) * $pitch / 2.0}]

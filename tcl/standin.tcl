@@ -338,7 +338,9 @@ proc standin::corner_at {corner at} {
 # Header and cells
 # --------------------------------------------------------------------------
 
-proc standin::header_text {corner cards sample options} {
+# EXTRA goes on an .option line of its own after the sign-off's OPTIONS,
+# since ngspice keeps the first value of a name given twice on one line.
+proc standin::header_text {corner cards sample options {extra ""}} {
     set name    [dict get $corner name]
     set process [dict get $corner process]
     set suffix  [expr {$sample eq "" ? "" : "_mismatch"}]
@@ -359,9 +361,11 @@ proc standin::header_text {corner cards sample options} {
         ".lib [file join $cards cornerHBT.lib] hbt_[dict get $corner hbt]$suffix" \
         ".lib [file join $cards cornerDIO.lib] dio_$process" \
         ".include [file join $cards sg13g2_bondpad.lib]" \
-        [string trimright ".option seed=$seed $options"] \
-        ".temp [dict get $corner temp]" \
-        ".param vdd=[dict get $corner vdd]"]
+        [string trimright ".option seed=$seed $options"]]
+    if {[string trim $extra] ne ""} {
+        lappend lines ".option [string trim $extra]"
+    }
+    lappend lines ".temp [dict get $corner temp]" ".param vdd=[dict get $corner vdd]"
     dict for {key value} [dict get $corner params] {
         lappend lines ".param $key=$value"
     }
@@ -495,16 +499,36 @@ proc standin::absolute_includes {text folder} {
     return [list [join $lines \n] $count]
 }
 
-# Copies the kit's cards to FOLDER, outside the repository, with the gate
-# current off. A folder already there is replaced only if an earlier copy
-# left its marker in it.
-proc standin::build_cards {folder} {
+# The copy's folder unless STANDIN_CARDS names another: one for each
+# checkout, in its build folder, which git ignores.
+proc standin::default_cards {} {
     variable root
-    variable marker
+    return [file join $root build standin-cards]
+}
+
+# The copy may lie in the checkout's build folder or outside the checkout,
+# never among its committed files.
+proc standin::check_cards_folder {folder} {
+    variable root
     set folder [file normalize $folder]
-    if {$folder eq $root || [string match "$root/*" $folder]} {
-        error "the stand-in cards must lie outside the repository, not in $folder"
+    set build [file join $root build]
+    if {$folder eq $build || [string match "$build/*" $folder]} {
+        if {$folder eq $build} {
+            error "the stand-in cards need a folder of their own in build/, not build/ itself"
+        }
+        return $folder
     }
+    if {$folder eq $root || [string match "$root/*" $folder]} {
+        error "the stand-in cards must lie in build/ or outside the repository, not in $folder"
+    }
+    return $folder
+}
+
+# Copies the kit's cards to FOLDER with the gate current off. A folder
+# already there is replaced only if an earlier copy left its marker in it.
+proc standin::build_cards {folder} {
+    variable marker
+    set folder [check_cards_folder $folder]
     if {[file exists $folder]} {
         if {![file exists [file join $folder $marker]]} {
             error "$folder exists and holds no earlier stand-in copy; remove it or choose another STANDIN_CARDS"
@@ -624,13 +648,19 @@ proc standin::check_gate {text cards} {
     return $currents
 }
 
-proc standin::run_ngspice {folder name text} {
+# Runs ngspice on TEXT in FOLDER. With PERIOD, the DCO period that the
+# bench expects, it prints its progress every few seconds while it runs.
+proc standin::run_ngspice {folder name text {period ""}} {
     set deck [file join $folder $name.sp]
     set log  [file join $folder $name.log]
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
-    set failed [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log} message]
+    if {$period eq ""} {
+        set failed [catch {exec sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh $folder $deck $log} message]
+    } else {
+        lassign [watch_ngspice $folder $deck $log [tran_stop $text] $period] failed message
+    }
     set channel [open $log r]
     set output [read $channel]
     close $channel
@@ -642,6 +672,78 @@ proc standin::run_ngspice {folder name text} {
         error "ngspice failed on $deck: $message (see $log)"
     }
     return $output
+}
+
+# --------------------------------------------------------------------------
+# Progress of a long run
+# --------------------------------------------------------------------------
+
+# A SPICE number with its scale suffix, e.g. 6.0m or 2u
+proc standin::spice_number {word} {
+    variable number
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 mil 25.4e-6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase "^($number)(t|g|meg|k|mil|m|u|n|p|f)?\[a-z\]*\$" $word -> value scale]} {
+        error "\"$word\" is not a SPICE number"
+    }
+    if {$scale eq ""} {
+        return [expr {double($value)}]
+    }
+    return [expr {$value * [dict get $scales [string tolower $scale]]}]
+}
+
+# Stop time of the deck's one tran command
+proc standin::tran_stop {text} {
+    set found [regexp -all -inline -line -nocase {^\s*\.?tran\s+(\S+)\s+(\S+)} $text]
+    if {[llength $found] != 3} {
+        error "the deck holds [expr {[llength $found] / 3}] tran commands, 1 expected for its progress"
+    }
+    set stop [spice_number [lindex $found 2]]
+    if {$stop <= 0} {
+        error "the deck's tran stops at $stop s"
+    }
+    return $stop
+}
+
+# One progress line from the log that ngspice has written so far, with
+# the cycles estimated from the expected DCO PERIOD.
+proc standin::progress_line {log stop period seconds} {
+    variable number
+    set values [regexp -all -inline "Reference value\\s*:\\s*(\\S+)" $log]
+    if {![llength $values]} {
+        return [format "ngspice: starting, %d s wall" $seconds]
+    }
+    set time [lindex $values end]
+    if {![regexp "^$number\$" $time]} {
+        error "ngspice's progress time \"$time\" is not a number"
+    }
+    return [format "ngspice: %.2f of %.2f ms simulated, about %d of %d DCO cycles, %d s wall" \
+        [expr {$time * 1e3}] [expr {$stop * 1e3}] [expr {int($time / $period)}] \
+        [expr {int($stop / $period)}] $seconds]
+}
+
+# Runs ngspice in the background and prints its progress every 5 s until
+# it ends. Returns {failed message}, as catch would.
+proc standin::watch_ngspice {folder deck log stop period} {
+    set period [spice_number $period]
+    set status [file join $folder [file rootname [file tail $deck]].status]
+    file delete -force $status
+    set start [clock seconds]
+    exec sh -c {cd "$1"; ngspice -b "$2" > "$3" 2>&1; echo $? > "$4.part"; mv "$4.part" "$4"} \
+        sh $folder $deck $log $status &
+    while {![file exists $status]} {
+        after 5000
+        if {[file exists $log]} {
+            set text [read [set channel [open $log r]]][close $channel]
+            puts [progress_line $text $stop $period [expr {[clock seconds] - $start}]]
+            flush stdout
+        }
+    }
+    set code [string trim [read [set channel [open $status r]]][close $channel]]
+    puts [format "ngspice: ended after %d s wall" [expr {[clock seconds] - $start}]]
+    if {$code ne "0"} {
+        return [list 1 "exit status $code"]
+    }
+    return [list 0 ""]
 }
 
 # Runs the operating point in FOLDER, whose .spiceinit the benches will use,
@@ -727,6 +829,7 @@ proc standin::run {bench_name corner_name options} {
     variable root
     variable name_pattern
     global env
+    set start [clock seconds]
     if {![regexp "^$name_pattern\$" $bench_name]} {
         error "bench name \"$bench_name\" is not one word"
     }
@@ -778,13 +881,14 @@ proc standin::run {bench_name corner_name options} {
         set label "stand-in cards"
         prepare_cards $cards $folder
     }
-    set spice [string trim "[spice_options $config] [dict get $options options]"]
+    set spice [spice_options $config]
+    set extra [dict get $options options]
 
     # header and cells
     set header [file join $folder header.spice]
     set netlist [file join $folder cells.spice]
     set channel [open $header w]
-    puts -nonewline $channel [header_text $corner $cards $sample $spice]
+    puts -nonewline $channel [header_text $corner $cards $sample $spice $extra]
     close $channel
     set channel [open $netlist w]
     puts -nonewline $channel [cells_text $bench_name $cells [file join $root [dict get $library schematic]]]
@@ -805,7 +909,7 @@ proc standin::run {bench_name corner_name options} {
             [dict get $library cells] [header_names $corner]]
         # The deck's log is run.log and the deck run.sp, as the sign-off names them,
         # since a post reads the deck's log.
-        append output [run_ngspice $folder run $text]
+        append output [run_ngspice $folder run $text [dict get $options progress]]
         if {[dict get $bench post] ne ""} {
             append output [run_command [dict get $bench post] [file join $folder post.log]]
         }
@@ -838,10 +942,11 @@ proc standin::run {bench_name corner_name options} {
     if {$sample ne ""} {
         append where ", sample $sample"
     }
+    set wall "[expr {[clock seconds] - $start}] s wall"
     if {$kind eq "kit"} {
-        puts "kit cards ($cards, options $spice): bench $bench_name at corner $where, schematic, run in $folder"
+        puts "kit cards ($cards, options [string trim "$spice $extra"]): bench $bench_name at corner $where, schematic, run in $folder, $wall"
     } else {
-        puts "stand-in cards (swigate = 0, copy in $cards, options $spice): bench $bench_name at corner $where, schematic, run in $folder"
+        puts "stand-in cards (swigate = 0, copy in $cards, options [string trim "$spice $extra"]): bench $bench_name at corner $where, schematic, run in $folder, $wall"
     }
 }
 
@@ -850,7 +955,7 @@ proc standin::run {bench_name corner_name options} {
 # --------------------------------------------------------------------------
 
 proc standin::usage {} {
-    error "usage: tclsh tcl/standin.tcl cards FOLDER\n       tclsh tcl/standin.tcl run BENCH CORNER ?-sample N? ?-at k=v,...? ?-deck FILE? ?-post COMMAND? ?-command COMMAND -cell CELLS? ?-cards standin|kit? ?-options SPICE?"
+    error "usage: tclsh tcl/standin.tcl cards FOLDER\n       tclsh tcl/standin.tcl run BENCH CORNER ?-sample N? ?-at k=v,...? ?-deck FILE? ?-post COMMAND? ?-command COMMAND -cell CELLS? ?-cards standin|kit? ?-options SPICE? ?-progress PERIOD?"
 }
 
 proc standin::main {argv} {
@@ -859,7 +964,7 @@ proc standin::main {argv} {
         set env(PDK_ROOT) /opt/pdk
     }
     if {![info exists env(STANDIN_CARDS)] || $env(STANDIN_CARDS) eq ""} {
-        set env(STANDIN_CARDS) /tmp/grosc-standin-cards
+        set env(STANDIN_CARDS) [default_cards]
     }
     switch -- [lindex $argv 0] {
         cards {
@@ -885,7 +990,7 @@ proc standin::main {argv} {
             if {$corner eq ""} {
                 error "name a corner: make standin BENCH=NAME CORNER=NAME"
             }
-            set options [dict create sample "" at "" deck "" post "" command "" cell "" cards standin options ""]
+            set options [dict create sample "" at "" deck "" post "" command "" cell "" cards standin options "" progress ""]
             foreach {key value} [lrange $argv 3 end] {
                 set key [string range $key 1 end]
                 if {![dict exists $options $key]} {

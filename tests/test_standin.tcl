@@ -110,7 +110,7 @@ expect_error standin_at_garbled {
 check standin_project_configuration {
     set config [file join $::repo_root signoff grosc.toml]
     set limits [file join $::repo_root signoff grosc.limits.toml]
-    equal [dict get [standin::bench_entry $config loop] kind] deck
+    equal [dict get [standin::bench_entry $config loop] kind] command
     equal [dict get [standin::bench_entry $config trim] kind] command
     foreach name {tt ss ff} process {tt ss ff} {
         equal [dict get [standin::corner_entry $limits $name] process] $process
@@ -133,6 +133,18 @@ check standin_header_ss {
     set corner [standin::corner_at $corner {csens 6.5e-12}]
     equal [standin::header_text $corner /cards 3 "reltol=1e-4 method=gear"] \
         [standin_test::read_case standin_header_ss.spice]
+}
+
+# The extra options must come on a line after the sign-off's own, so that
+# they replace its values.
+check standin_header_extra_options {
+    set corner [standin::corner_entry [case_file standin_limits_good.toml] tt]
+    set lines [split [standin::header_text $corner /cards "" "reltol=1e-4 method=gear" " method=trap "] \n]
+    set first [lsearch -exact $lines ".option seed=1 reltol=1e-4 method=gear"]
+    set second [lsearch -exact $lines ".option method=trap"]
+    truth {$first >= 0 && $second == $first + 1} "options in the wrong place: $lines"
+    equal [standin::header_text $corner /cards "" "reltol=1e-4 method=gear" ""] \
+        [standin_test::read_case standin_header_tt.spice]
 }
 
 expect_error standin_header_bad_sample {
@@ -201,8 +213,19 @@ check standin_absolute_includes {
 }
 
 expect_error standin_cards_in_repository {
-    standin::build_cards [file join $::repo_root build cards]
-} {*outside the repository*}
+    standin::build_cards [file join $::repo_root tests cards]
+} {*in build/ or outside the repository*}
+
+expect_error standin_cards_in_build_itself {
+    standin::check_cards_folder [file join $::repo_root build]
+} {*folder of their own in build/*}
+
+check standin_cards_in_build {
+    set folder [file join $::repo_root build standin-cards]
+    equal [standin::check_cards_folder $folder] $folder
+    equal [standin::default_cards] $folder
+    equal [standin::check_cards_folder /tmp/cards] /tmp/cards
+}
 
 expect_error standin_cards_foreign_folder {
     set folder [file join /tmp grosc-standin-foreign-[pid]]
@@ -277,3 +300,41 @@ expect_error standin_stop_no_q {
 expect_error standin_stop_error {
     stop::outcome [standin_test::read_case dfrbp_stop_error.log] 3.84e-6
 } {*unknown subckt*}
+
+# --------------------------------------------------------------------------
+# Progress of a long run
+# --------------------------------------------------------------------------
+
+check standin_spice_number_scales {
+    near [standin::spice_number 6.0m] 6.0e-3 1e-15
+    near [standin::spice_number 1MEG] 1.0e6 1e-6
+    near [standin::spice_number 2us] 2.0e-6 1e-18
+    near [standin::spice_number 7e-3] 7.0e-3 1e-15
+}
+
+expect_error standin_spice_number_garbled {
+    standin::spice_number 6.0.m
+} {*not a SPICE number*}
+
+check standin_tran_stop {
+    near [standin::tran_stop "* deck\n.control\ntran 1u 6.0m 0 2u\n.endc\n"] 6.0e-3 1e-15
+}
+
+expect_error standin_tran_stop_twice {
+    standin::tran_stop "tran 1u 6.0m 0 2u\nreset\ntran 1u 7.0m 0 2u\n"
+} {*2 tran commands*}
+
+expect_error standin_tran_stop_missing {
+    standin::tran_stop "* deck\nop\n"
+} {*0 tran commands*}
+
+check standin_progress_line {
+    set log "Circuit\n Reference value :  1.50e-03\r Reference value :  3.00e-03\r"
+    equal [standin::progress_line $log 6.0e-3 22e-6 45] \
+        "ngspice: 3.00 of 6.00 ms simulated, about 136 of 272 DCO cycles, 45 s wall"
+    equal [standin::progress_line "Circuit\n" 6.0e-3 22e-6 3] "ngspice: starting, 3 s wall"
+}
+
+expect_error standin_progress_garbled {
+    standin::progress_line " Reference value :  3.0x-03\r" 6.0e-3 22e-6 45
+} {*not a number*}

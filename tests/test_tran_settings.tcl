@@ -177,21 +177,213 @@ expect_error tran_errors_count {
     tran::errors {0.5 0.5} {0.5}
 } {*2 duties against 1 references*}
 
-check tran_choose {
-    equal [tran::choose {1e-5 {0 0} 1e-4 {0.05 -0.07} 3e-4 {0.02 -0.09}} 0.08] 1e-4
-    equal [tran::choose {3e-4 {-0.09 0.02} 1e-5 {0 0} 1e-4 {-0.07 0.05}} 0.08] 1e-4
-    equal [tran::choose {1e-5 {0 0} 1e-4 {0.08 -0.08} 3e-4 {0.02 0.03}} 0.08] 3e-4
+check tran_setting {
+    equal [tran::setting {trap 1e-4 3}] {trap 0.0001 3.0}
+    equal [tran::setting_label {gear 1e-5 1}] "gear, reltol 1e-5, trtol 1"
 }
 
+expect_error tran_setting_method {
+    tran::setting {euler 1e-4 1}
+} {*method must be one of gear trap*}
+
+expect_error tran_setting_garbled {
+    tran::setting {gear 1e-4 l}
+} {*trtol is not a finite number*}
+
+expect_error tran_setting_short {
+    tran::setting {gear 1e-4}
+} {*a setting is*}
+
+expect_error tran_setting_zero {
+    tran::setting {gear 0 1}
+} {*reltol must be positive*}
+
+check tran_finer {
+    equal [tran::finer {gear 1e-5 1} {gear 1e-4 1}] 1
+    equal [tran::finer {gear 1e-4 1} {gear 1e-5 1}] 0
+    equal [tran::finer {gear 1e-4 1} {gear 1e-4 3}] 1
+    equal [tran::finer {gear 1e-4 3} {gear 1e-4 1}] 0
+    equal [tran::finer {gear 1e-4 1} {trap 1e-4 1}] 1
+    equal [tran::finer {trap 1e-4 1} {gear 1e-4 1}] 0
+    equal [tran::finer {trap 1e-4 1} {gear 1e-4 3}] 0
+    equal [tran::finer {gear 1e-4 3} {trap 1e-4 1}] 0
+    equal [tran::finer {gear 1e-4 1} {gear 1e-4 1}] 1
+}
+
+# The five settings of the bench with their errors, and their costs in
+# Newton iterations, the coarsest being cheapest.
+proc tran_test::errors {{changes {}}} {
+    return [dict merge {
+        {gear 1e-5 1} {0 0}
+        {gear 1e-4 1} {0.01 -0.02}
+        {trap 1e-4 1} {0.03 -0.05}
+        {gear 1e-4 3} {-0.04 0.06}
+        {trap 1e-4 3} {0.02 0.07}
+    } $changes]
+}
+
+proc tran_test::costs {{changes {}}} {
+    return [dict merge {
+        {gear 1e-5 1} 900
+        {gear 1e-4 1} 500
+        {trap 1e-4 1} 400
+        {gear 1e-4 3} 380
+        {trap 1e-4 3} 300
+    } $changes]
+}
+
+check tran_choose {
+    equal [tran::choose [tran_test::errors] [tran_test::costs] 0.08] {trap 1e-4 3}
+    equal [tran::choose [tran_test::errors {{trap 1e-4 3} {0.02 0.081}}] [tran_test::costs] 0.08] {gear 1e-4 3}
+    equal [tran::choose [tran_test::errors {{trap 1e-4 3} {-0.08 0.08}}] [tran_test::costs] 0.08] {trap 1e-4 3}
+}
+
+check tran_choose_by_cost {
+    set errors [tran_test::errors {{trap 1e-4 3} stopped}]
+    equal [tran::choose $errors [tran_test::costs {{trap 1e-4 1} 370}] 0.08] {trap 1e-4 1}
+    equal [tran::choose $errors [tran_test::costs {{gear 1e-4 3} 360}] 0.08] {gear 1e-4 3}
+}
+
+check tran_choose_order {
+    set errors [dict create]
+    foreach key [lreverse [dict keys [tran_test::errors]]] {
+        dict set errors $key [dict get [tran_test::errors] $key]
+    }
+    equal [tran::choose $errors [tran_test::costs] 0.08] {trap 1e-4 3}
+    dict set errors {trap 1e-4 3} stopped
+    equal [tran::choose $errors [tran_test::costs {{trap 1e-4 1} 370}] 0.08] {trap 1e-4 1}
+}
+
+# trap at trtol 3 passes, but after trap at trtol 1 or gear at trtol 3
+# failed, so it does not count.
 check tran_choose_ends_at_failure {
-    equal [tran::choose {1e-5 {0 0} 1e-4 stopped 3e-4 {0.01 0.01}} 0.08] 1e-5
-    equal [tran::choose {1e-5 {0 0} 1e-4 {0.01 0.09} 3e-4 {0.01 0.01}} 0.08] 1e-5
-    equal [tran::choose {1e-5 {0 0} 1e-4 {-0.09 0.01} 3e-4 {0.01 0.01}} 0.08] 1e-5
+    equal [tran::choose [tran_test::errors {{gear 1e-4 3} {0.01 0.09}}] [tran_test::costs] 0.08] {trap 1e-4 1}
+    equal [tran::choose [tran_test::errors {{trap 1e-4 1} {-0.09 0.01}}] [tran_test::costs] 0.08] {gear 1e-4 3}
+    equal [tran::choose [tran_test::errors {{trap 1e-4 1} stopped {gear 1e-4 3} {0.01 -0.1}}] \
+        [tran_test::costs] 0.08] {gear 1e-4 1}
+    equal [tran::choose [tran_test::errors {{gear 1e-4 1} stopped}] [tran_test::costs] 0.08] {gear 1e-5 1}
 }
 
 expect_error tran_choose_none {
-    tran::choose {1e-5 stopped 1e-4 {0.01 0.01}} 0.08
+    tran::choose [tran_test::errors {{gear 1e-5 1} stopped}] [tran_test::costs] 0.08
 } {*no setting*}
+
+expect_error tran_choose_no_cost {
+    tran::choose [tran_test::errors] [dict remove [tran_test::costs] {trap 1e-4 3}] 0.08
+} {*no cost for trap, reltol 1e-4, trtol 3*}
+
+expect_error tran_choose_garbled_error {
+    tran::choose [tran_test::errors {{gear 1e-4 3} {0.01 O.02}}] [tran_test::costs] 0.08
+} {*not a finite number*}
+
+expect_error tran_choose_garbled_setting {
+    tran::choose [tran_test::errors {{gear 1e-4} {0.01 0.02}}] [tran_test::costs] 0.08
+} {*a setting is*}
+
+check tran_duties {
+    set figures [dict create {kit {gear 1e-5 1} 5e-12} {duty 0.2} {kit {gear 1e-5 1} 6.5e-12} {duty 0.8} \
+        {kit {trap 1e-4 1} 5e-12} {duty 0.21} {standin {trap 1e-4 1} 6.5e-12} {duty 0.79}]
+    set duties [tran::duties $figures kit {5e-12 6.5e-12}]
+    equal [dict get $duties {gear 1e-5 1}] {0.2 0.8}
+    equal [dict get $duties {trap 1e-4 1}] stopped
+    equal [dict get $duties {gear 1e-4 3}] stopped
+    equal [dict keys $duties] [lmap value $tran::settings {set value}]
+}
+
+# Runs and figures of every setting at both loads on the kit's cards, from
+# DUTIES, which maps a setting to its two duties or to "stopped". COSTS
+# gives each setting's iterations at each load.
+proc tran_test::runs {duties costs} {
+    set runs [dict create]
+    set figures [dict create]
+    dict for {value list} $duties {
+        foreach csens $tran::loads index {0 1} {
+            set key [list kit $value $csens]
+            set run [dict create cards kit setting $value csens $csens status ok stop {} cpu 100.0 points 2000 \
+                iterations [dict get $costs $value]]
+            if {$list eq "stopped"} {
+                dict set run status stopped
+                dict set run stop {0.00039185 {diodevss_mod instance d.xsensor.xesd_vss.diodevss_2kv}}
+            } else {
+                dict set figures $key [dict create run 216.9e-6 sco_low 20.7e-6 sco_high 20.7e-6 \
+                    dco_low 20.4e-6 dco_high 22.2e-6 duty [lindex $list $index] cycles 55]
+            }
+            dict set runs $key $run
+        }
+    }
+    return [list $runs $figures]
+}
+
+proc tran_test::compare {duties {costs {}}} {
+    lassign [runs $duties [costs $costs]] runs figures
+    set path [build_file tran_compare.txt]
+    set channel [open $path w]
+    set failed [catch {tran::compare kit $runs $figures $channel} result]
+    close $channel
+    if {$failed} {
+        error $result
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [list $result $text]
+}
+
+# Errors of 0.05 and -0.05 %FS are duty changes of 0.0003.
+check tran_compare_chosen {
+    lassign [tran_test::compare {
+        {gear 1e-5 1} {0.2 0.8} {gear 1e-4 1} {0.2003 0.7997} {trap 1e-4 1} {0.2003 0.8}
+        {gear 1e-4 3} {0.2 0.7997} {trap 1e-4 3} {0.2 0.8}
+    }] chosen text
+    equal $chosen {trap 1e-4 3}
+    truth {[string match "*chosen on the kit cards: trap, reltol 1e-4, trtol 3*" $text]}
+    truth {[regexp {gear\s+1e-4\s+1\s+6.5 pF .* -0.0500 } $text]}
+}
+
+check tran_compare_error_too_large {
+    lassign [tran_test::compare {
+        {gear 1e-5 1} {0.2 0.8} {gear 1e-4 1} {0.2003 0.7997} {trap 1e-4 1} {0.2003 0.8}
+        {gear 1e-4 3} {0.2 0.7990} {trap 1e-4 3} {0.2 0.8}
+    }] chosen text
+    equal $chosen {trap 1e-4 1}
+    truth {[regexp {gear\s+1e-4\s+3\s+6.5 pF .* -0.1667 } $text]}
+}
+
+check tran_compare_none {
+    lassign [tran_test::compare {
+        {gear 1e-5 1} {0.2 0.8} {gear 1e-4 1} stopped {trap 1e-4 1} stopped
+        {gear 1e-4 3} stopped {trap 1e-4 3} stopped
+    }] chosen text
+    equal $chosen {gear 1e-5 1}
+    truth {[string match "*no setting on the kit cards*other than the reference*" $text]}
+    truth {[string match "*stopped at 391.85 us, diodevss_mod instance d.xsensor.xesd_vss.diodevss_2kv*" $text]}
+}
+
+expect_error tran_compare_reference_stopped {
+    tran_test::compare {
+        {gear 1e-5 1} stopped {gear 1e-4 1} {0.2 0.8} {trap 1e-4 1} {0.2 0.8}
+        {gear 1e-4 3} {0.2 0.8} {trap 1e-4 3} {0.2 0.8}
+    }
+} {*the reference, gear, reltol 1e-5, trtol 1, stopped on the kit cards*}
+
+# --------------------------------------------------------------------------
+# Decks
+# --------------------------------------------------------------------------
+
+check tran_deck_options {
+    set lines [tran::deck title /cards {trap 1e-4 3} 6.5e-12 /run/wave.txt]
+    equal [lsearch -all -inline -glob $lines .option*] {{.option method=trap reltol=1e-4 trtol=3}}
+    equal [lsearch -all -inline -glob $lines {.param csens*}] {{.param csens = 6.5e-12}}
+    set lines [tran::deck title /cards {gear 1e-5 1} 5e-12 /run/wave.txt]
+    equal [lsearch -all -inline -glob $lines .option*] {{.option method=gear reltol=1e-5 trtol=1}}
+}
+
+check tran_job_name {
+    set job [tran::job kit /cards {gear 1e-4 3} 6.5e-12 /runs]
+    equal [dict get $job name] kit_gear_1e-4_trtol3_6p5pF
+    equal [dict get $job setting] {gear 1e-4 3}
+    equal [dict get $job folder] /runs/kit_gear_1e-4_trtol3_6p5pF
+}
 
 # --------------------------------------------------------------------------
 # ngspice logs
@@ -201,7 +393,12 @@ check tran_rusage {
     set usage [tran::rusage [tran_test::read_case tran_rusage.log]]
     near [dict get $usage cpu] 240.87 1e-9
     equal [dict get $usage points] 61482
+    equal [dict get $usage iterations] 182735
 }
+
+expect_error tran_rusage_iterations {
+    tran::rusage [tran_test::read_case tran_rusage_iterations.log]
+} {*"Transient iterations" is not a count*}
 
 expect_error tran_rusage_missing {
     tran::rusage [tran_test::read_case tran_rusage_missing.log]

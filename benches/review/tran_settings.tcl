@@ -5,9 +5,16 @@
 namespace eval tran {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable cells    {stage stage_load bias cobank cmbank tapbuf}
-    variable settings {1e-5 1e-4 3e-4}
+    variable settings {
+        {gear 1e-5 1}
+        {gear 1e-4 1}
+        {trap 1e-4 1}
+        {gear 1e-4 3}
+        {trap 1e-4 3}
+    }
+    variable methods  {gear trap}
+    variable cards    {kit standin}
     variable loads    {5.0e-12 6.5e-12}
-    variable kit_load 5.0e-12
     variable t_bout   0.85e-3
     variable stop     1.2e-3
     variable windows  {low {0.50e-3 0.85e-3} high {0.90e-3 1.20e-3}}
@@ -20,6 +27,10 @@ namespace eval tran {
 }
 source [file join $tran::root tcl review.tcl]
 source [file join $tran::root tcl standin.tcl]
+
+if {[info exists env(REVIEW_JOBS)] && [string is integer -strict $env(REVIEW_JOBS)] && $env(REVIEW_JOBS) >= 1} {
+    set tran::parallel $env(REVIEW_JOBS)
+}
 
 # --------------------------------------------------------------------------
 # Periods and duty
@@ -91,20 +102,75 @@ proc tran::errors {duties references} {
     return $result
 }
 
-# The coarsest setting that, with every finer one, ran at all loads and
-# kept its worst duty error within LIMIT %FS. A coarse setting that passes
-# after a finer one failed passes by a cancellation of errors, so the
-# search ends at the first failure. ERRORS maps each reltol to its list of
-# errors, or to "stopped".
-proc tran::choose {errors limit} {
-    set limit [measure::number $limit LIMIT]
-    set chosen ""
-    foreach reltol [lsort -real [dict keys $errors]] {
-        set list [dict get $errors $reltol]
-        if {$list eq "stopped" || abs([measure::largest_abs $list]) > $limit} {
-            break
+# --------------------------------------------------------------------------
+# Settings and choice
+# --------------------------------------------------------------------------
+
+# A setting is {method reltol trtol}.
+proc tran::setting {value} {
+    variable methods
+    if {[llength $value] != 3} {
+        error "a setting is {method reltol trtol}, not \"$value\""
+    }
+    lassign $value method reltol trtol
+    if {$method ni $methods} {
+        error "method must be one of $methods, not \"$method\""
+    }
+    foreach name {reltol trtol} {
+        set $name [measure::number [set $name] $name]
+        if {[set $name] <= 0} {
+            error "$name must be positive, not [set $name]"
         }
-        set chosen $reltol
+    }
+    return [list $method $reltol $trtol]
+}
+
+proc tran::setting_label {value} {
+    lassign $value method reltol trtol
+    return "$method, reltol $reltol, trtol $trtol"
+}
+
+# True if setting A is B or finer in every part. Trap is ordered after
+# gear because it is the step away from the reference's method.
+proc tran::finer {a b} {
+    variable methods
+    lassign [setting $a] method_a reltol_a trtol_a
+    lassign [setting $b] method_b reltol_b trtol_b
+    return [expr {[lsearch $methods $method_a] <= [lsearch $methods $method_b]
+        && $reltol_a <= $reltol_b && $trtol_a <= $trtol_b}]
+}
+
+# The setting of least COST among those that ran at all loads within LIMIT
+# %FS of duty error, as did every finer setting. A coarse setting that
+# passes after a finer one failed passes by a cancellation of errors, so it
+# does not count. ERRORS maps each setting to its list of errors, or to
+# "stopped"; COSTS maps each setting to its Newton iterations.
+proc tran::choose {errors costs limit} {
+    set limit [measure::number $limit LIMIT]
+    set passed [dict create]
+    dict for {key list} $errors {
+        setting $key
+        dict set passed $key [expr {$list ne "stopped" && abs([measure::largest_abs $list]) <= $limit}]
+    }
+    set chosen ""
+    foreach key [dict keys $errors] {
+        set counts 1
+        foreach other [dict keys $errors] {
+            if {[finer $other $key] && ![dict get $passed $other]} {
+                set counts 0
+            }
+        }
+        if {!$counts} {
+            continue
+        }
+        if {![dict exists $costs $key]} {
+            error "no cost for [setting_label $key]"
+        }
+        set cost [measure::number [dict get $costs $key] "the cost of [setting_label $key]"]
+        if {$chosen eq "" || $cost < $least} {
+            set chosen $key
+            set least $cost
+        }
     }
     if {$chosen eq ""} {
         error "no setting keeps the duty error within $limit %FS"
@@ -126,10 +192,12 @@ proc tran::read_log {file} {
     return $text
 }
 
-# CPU seconds and time points of the transient, from rusage all.
+# CPU seconds, time points and Newton iterations of the transient, from
+# rusage all.
 proc tran::rusage {text} {
     set result [dict create]
-    foreach {key label} {cpu {Transient analysis time} points {Transient timepoints}} {
+    foreach {key label} {cpu {Transient analysis time} points {Transient timepoints}
+            iterations {Transient iterations}} {
         set found [regexp -all -inline -line "^\\s*$label\\s*=(.*)\$" $text]
         if {![llength $found]} {
             error "no \"$label\" in the log"
@@ -138,7 +206,7 @@ proc tran::rusage {text} {
             error "\"$label\" is given twice in the log"
         }
         set value [string trim [lindex $found 1]]
-        if {$key eq "points"} {
+        if {$key ne "cpu"} {
             if {![string is integer -strict $value] || $value < 1} {
                 error "\"$label\" is not a count: \"$value\""
             }
@@ -186,7 +254,7 @@ proc tran::take_snapshot {folder} {
     puts "netlists copied to $folder: [join $sums {, }]"
 }
 
-proc tran::deck {title cards reltol csens file} {
+proc tran::deck {title cards setting csens file} {
     variable cells
     variable snapshot
     variable vectors
@@ -198,7 +266,7 @@ proc tran::deck {title cards reltol csens file} {
         ".lib [file join $cards cornerCAP.lib] cap_typ" \
         ".lib [file join $cards cornerDIO.lib] dio_tt" \
         ".include [file join $cards sg13g2_bondpad.lib]" \
-        ".option reltol=$reltol method=gear" \
+        ".option [format {method=%s reltol=%s trtol=%s} {*}$setting]" \
         ".temp 27" ".param vdd = 1.0" ".param vddl = 1.2"]
     foreach cell $cells {
         lappend lines ".include [file join $snapshot netlist $cell.spice]"
@@ -239,7 +307,7 @@ proc tran::finish {job} {
     set log [file join $folder $name.log]
     set text [read_log $log]
     set code [string trim [read [set channel [open [file join $folder $name.rc]]]]][close $channel]
-    set result [dict merge $job [dict create log $log status ok stop {} cpu "" points ""]]
+    set result [dict merge $job [dict create log $log status ok stop {} cpu "" points "" iterations ""]]
     set stop [review::stop_point $text]
     if {[llength $stop]} {
         dict set result status stopped
@@ -266,8 +334,8 @@ proc tran::report {result} {
     if {[dict get $result status] eq "stopped"} {
         puts "run $name on the $label: timestep too small, [stop_text $result]"
     } else {
-        puts [format "run %s on the %s: ran to the end, %.1f s CPU, %d time points" \
-            $name $label [dict get $result cpu] [dict get $result points]]
+        puts [format "run %s on the %s: ran to the end, %.1f s CPU, %d time points, %d iterations" \
+            $name $label [dict get $result cpu] [dict get $result points] [dict get $result iterations]]
     }
     flush stdout
 }
@@ -327,136 +395,182 @@ proc tran::load_label {csens} {
     return [format "%.1f pF" [expr {$csens * 1e12}]]
 }
 
-proc tran::main {} {
+# The duty of every run that ran at every load, by setting. A run that
+# stopped gives "stopped".
+proc tran::duties {figures kind csens_list} {
+    variable settings
+    set result [dict create]
+    foreach value $settings {
+        set list {}
+        foreach csens $csens_list {
+            set key [list $kind $value $csens]
+            if {![dict exists $figures $key]} {
+                set list stopped
+                break
+            }
+            lappend list [dict get $figures $key duty]
+        }
+        dict set result $value $list
+    }
+    return $result
+}
+
+# Table and choice of one set of cards, printed to CHANNEL.
+proc tran::compare {kind runs figures {channel stdout}} {
+    variable settings
+    variable loads
+    variable limit
+    variable windows
+    set reference [lindex $settings 0]
+    set duties [duties $figures $kind $loads]
+    set reference_duties [dict get $duties $reference]
+
+    puts $channel ""
+    puts $channel "Schematic on the [cards_label $kind], ring-only grosc_core at tt, 1.0 V, 27 C, co 256, cm 64, tran 1u"
+    puts $channel [format "with a 2 us step cap. b_out low from %.2f to %.2f ms and high from %.2f to %.2f ms. Each DCO" \
+        {*}[lmap t [concat [dict get $windows low] [dict get $windows high]] {expr {$t * 1e3}}]]
+    puts $channel "period is taken as a ratio to the SCO period of its own window. The error is 100 * (D - D_ref) / 0.6"
+    puts $channel "against [setting_label $reference]. CPU is ngspice's transient analysis time, iterations its"
+    puts $channel "transient Newton iterations."
+    puts $channel ""
+    puts $channel [format "%-6s %-7s %-5s %-7s %8s %10s %10s %10s %10s %9s %10s %8s %8s %10s %9s" method reltol trtol load \
+        "RUN us" "SCO lo us" "SCO hi us" "DCO lo us" "DCO hi us" duty "error %FS" "CPU s" points iterations "CPU s/cyc"]
+    set errors [dict create]
+    set costs [dict create]
+    foreach value $settings {
+        dict set costs $value 0
+        set index -1
+        foreach csens $loads {
+            incr index
+            set key [list $kind $value $csens]
+            set result [dict get $runs $key]
+            set head [format "%-6s %-7s %-5s %-7s" {*}$value [load_label $csens]]
+            if {![dict exists $figures $key]} {
+                puts $channel "$head  [stop_text $result]"
+                continue
+            }
+            dict incr costs $value [dict get $result iterations]
+            set figure [dict get $figures $key]
+            set error "-"
+            if {$reference_duties ne "stopped"} {
+                set error [format %+.4f [lindex [errors [list [dict get $figure duty]] \
+                    [list [lindex $reference_duties $index]]] 0]]
+            }
+            puts $channel [format "%s %8.2f %10.4f %10.4f %10.4f %10.4f %9.6f %10s %8.1f %8d %10d %9.3f" $head \
+                [expr {[dict get $figure run] * 1e6}] \
+                [expr {[dict get $figure sco_low] * 1e6}] [expr {[dict get $figure sco_high] * 1e6}] \
+                [expr {[dict get $figure dco_low] * 1e6}] [expr {[dict get $figure dco_high] * 1e6}] \
+                [dict get $figure duty] $error [dict get $result cpu] [dict get $result points] \
+                [dict get $result iterations] [expr {[dict get $result cpu] / [dict get $figure cycles]}]]
+        }
+        set list [dict get $duties $value]
+        if {$list ne "stopped" && $reference_duties ne "stopped"} {
+            set list [errors $list $reference_duties]
+        }
+        dict set errors $value $list
+    }
+
+    if {$reference_duties eq "stopped"} {
+        error "the reference, [setting_label $reference], stopped on the [cards_label $kind]"
+    }
+    set chosen [choose $errors $costs $limit]
+    puts $channel ""
+    if {[setting $chosen] eq [setting $reference]} {
+        puts $channel "no setting on the [cards_label $kind] ran at both loads within $limit %FS of duty error,"
+        puts $channel "as did every finer setting, other than the reference"
+    } else {
+        puts $channel "chosen on the [cards_label $kind]: [setting_label $chosen], the fewest Newton iterations of the"
+        puts $channel "settings that ran at both loads within $limit %FS of duty error, as did every finer setting"
+    }
+    return $chosen
+}
+
+proc tran::main {argv} {
     variable root
     variable settings
     variable loads
-    variable kit_load
-    variable limit
+    variable cards
     global env
     if {![info exists env(PDK_ROOT)]} {
         set env(PDK_ROOT) /opt/pdk
     }
-    if {![info exists env(STANDIN_CARDS)] || $env(STANDIN_CARDS) eq ""} {
-        set env(STANDIN_CARDS) /tmp/grosc-standin-cards
+    set kinds [expr {[llength $argv] ? $argv : $cards}]
+    foreach kind $kinds {
+        cards_label $kind
+    }
+    foreach value $settings {
+        setting $value
     }
 
-    # copy of the cards and netlists
+    # cards and a copy of the netlists
     set folder [file join $root build review tran]
     file delete -force $folder
     file mkdir $folder
-    set copy [file normalize $env(STANDIN_CARDS)]
-    if {![file exists [file join $copy $standin::marker]]} {
-        error "no stand-in copy in $copy: run make standin-cards"
+    set models [dict create]
+    if {"kit" in $kinds} {
+        dict set models kit [standin::kit_models]
     }
-    set check [file join $folder cards]
-    file mkdir $check
-    standin::write_spiceinit $check
-    set currents [standin::check_cards $copy $check]
-    puts [format "stand-in cards in %s: gate current nmos %s A, pmos %s A (kit cards %s A, %s A)" $copy \
-        [dict get $currents standin nmos] [dict get $currents standin pmos] \
-        [dict get $currents kit nmos] [dict get $currents kit pmos]]
+    if {"standin" in $kinds} {
+        if {![info exists env(STANDIN_CARDS)] || $env(STANDIN_CARDS) eq ""} {
+            set env(STANDIN_CARDS) [standin::default_cards]
+        }
+        set copy [file normalize $env(STANDIN_CARDS)]
+        if {![file exists [file join $copy $standin::marker]]} {
+            error "no stand-in copy in $copy: run make standin-cards"
+        }
+        set check [file join $folder cards]
+        file mkdir $check
+        standin::write_spiceinit $check
+        set currents [standin::check_cards $copy $check]
+        puts [format "stand-in cards in %s: gate current nmos %s A, pmos %s A (kit cards %s A, %s A)" $copy \
+            [dict get $currents standin nmos] [dict get $currents standin pmos] \
+            [dict get $currents kit nmos] [dict get $currents kit pmos]]
+        dict set models standin $copy
+    }
     take_snapshot [file join $folder snapshot]
 
-    # every setting at both loads on the stand-in cards, once on the kit's
+    # the reference first, since it takes longest
     set jobs {}
-    foreach reltol $settings {
-        foreach csens $loads {
-            lappend jobs [job standin $copy $reltol $csens $folder]
+    foreach value $settings {
+        foreach kind $kinds {
+            foreach csens $loads {
+                lappend jobs [job $kind [dict get $models $kind] $value $csens $folder]
+            }
         }
     }
-    foreach reltol $settings {
-        lappend jobs [job kit [standin::kit_models] $reltol $kit_load $folder]
-    }
-    set results [run_jobs $jobs]
-
-    # figures of the runs that ran
-    foreach result $results {
-        set key [dict get $result cards],[dict get $result reltol],[dict get $result csens]
-        set run($key) $result
+    set runs [dict create]
+    set figures [dict create]
+    foreach result [run_jobs $jobs] {
+        set key [list [dict get $result cards] [dict get $result setting] [dict get $result csens]]
+        dict set runs $key $result
         if {[dict get $result status] eq "ok"} {
-            set figures($key) [wave_figures [dict get $result file]]
-        }
-    }
-    set reference [lindex $settings 0]
-    foreach csens $loads {
-        if {![info exists figures(standin,$reference,$csens)]} {
-            error "the reference run at reltol $reference and [load_label $csens] stopped"
-        }
-        lappend reference_duties [dict get $figures(standin,$reference,$csens) duty]
-    }
-    set errors [dict create]
-    foreach reltol $settings {
-        set duties {}
-        foreach csens $loads {
-            if {![info exists figures(standin,$reltol,$csens)]} {
-                set duties stopped
-                break
-            }
-            lappend duties [dict get $figures(standin,$reltol,$csens) duty]
-        }
-        if {$duties ne "stopped"} {
-            set duties [errors $duties $reference_duties]
-        }
-        dict set errors $reltol $duties
-    }
-
-    puts ""
-    puts "Schematic on the stand-in cards, ring-only grosc_core at tt, 1.0 V, 27 C, co 256, cm 64, gear, tran 1u"
-    puts "with a 2 us step cap. b_out low from 0.50 to 0.85 ms and high from 0.90 to 1.20 ms. Each DCO period"
-    puts "is taken as a ratio to the SCO period of its own window. The error is 100 * (D - D_ref) / 0.6 against"
-    puts "reltol $reference. CPU is ngspice's transient analysis time."
-    puts ""
-    puts [format "%-7s %-7s %8s %10s %10s %10s %10s %9s %10s %8s %8s %10s" reltol load "RUN us" "SCO lo us" \
-        "SCO hi us" "DCO lo us" "DCO hi us" duty "error %FS" "CPU s" points "CPU s/cyc"]
-    foreach reltol $settings {
-        foreach csens $loads reference_duty $reference_duties {
-            set result $run(standin,$reltol,$csens)
-            set head [format "%-7s %-7s" $reltol [load_label $csens]]
-            if {![info exists figures(standin,$reltol,$csens)]} {
-                puts "$head  [stop_text $result]"
-                continue
-            }
-            set f $figures(standin,$reltol,$csens)
-            set error [lindex [errors [list [dict get $f duty]] [list $reference_duty]] 0]
-            puts [format "%s %8.2f %10.4f %10.4f %10.4f %10.4f %9.6f %+10.4f %8.1f %8d %10.3f" $head \
-                [expr {[dict get $f run] * 1e6}] \
-                [expr {[dict get $f sco_low] * 1e6}] [expr {[dict get $f sco_high] * 1e6}] \
-                [expr {[dict get $f dco_low] * 1e6}] [expr {[dict get $f dco_high] * 1e6}] \
-                [dict get $f duty] $error [dict get $result cpu] [dict get $result points] \
-                [expr {[dict get $result cpu] / [dict get $f cycles]}]]
+            dict set figures $key [wave_figures [dict get $result file]]
         }
     }
 
-    puts ""
-    puts "Kit's cards, the same deck at [load_label $kit_load]:"
-    foreach reltol $settings {
-        set result $run(kit,$reltol,$kit_load)
-        if {[dict get $result status] eq "stopped"} {
-            puts [format "reltol %-6s %s" $reltol [stop_text $result]]
-        } else {
-            puts [format "reltol %-6s ran to the end, duty %.6f, %.1f s CPU, %d time points" $reltol \
-                [dict get $figures(kit,$reltol,$kit_load) duty] [dict get $result cpu] [dict get $result points]]
+    set failures {}
+    foreach kind $kinds {
+        if {[catch {compare $kind $runs $figures} message]} {
+            lappend failures "no choice on the [cards_label $kind]: $message"
         }
     }
-
-    set chosen [choose $errors $limit]
-    puts ""
-    puts "chosen: reltol $chosen with gear, the largest that ran at both loads within $limit %FS of duty error,"
-    puts "as did every finer setting"
+    if {[llength $failures]} {
+        error [join $failures \n]
+    }
 }
 
-proc tran::job {cards models reltol csens folder} {
-    set name "${cards}_${reltol}_[string map {. p} [format %.1f [expr {$csens * 1e12}]]]pF"
+proc tran::job {cards models value csens folder} {
+    lassign $value method reltol trtol
+    set name "${cards}_${method}_${reltol}_trtol${trtol}_[string map {. p} [format %.1f [expr {$csens * 1e12}]]]pF"
     set run_folder [file join $folder $name]
     set file [file join $run_folder $name.txt]
-    set title "grosc core, integration settings, gear reltol $reltol, SCO [load_label $csens], [cards_label $cards]"
-    return [dict create name $name cards $cards reltol $reltol csens $csens folder $run_folder file $file \
-        deck [deck $title $models $reltol $csens $file]]
+    set title "grosc core, integration settings, [setting_label $value], SCO [load_label $csens], [cards_label $cards]"
+    return [dict create name $name cards $cards setting $value csens $csens folder $run_folder file $file \
+        deck [deck $title $models $value $csens $file]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {tran::main} message]} {
+    if {[catch {tran::main $argv} message]} {
         puts stderr "tran_settings: $message"
         exit 1
     }

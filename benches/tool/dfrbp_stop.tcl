@@ -162,7 +162,7 @@ proc stop::main {} {
         set env(PDK_ROOT) /opt/pdk
     }
     if {![info exists env(STANDIN_CARDS)] || $env(STANDIN_CARDS) eq ""} {
-        set env(STANDIN_CARDS) /tmp/grosc-standin-cards
+        set env(STANDIN_CARDS) [standin::default_cards]
     }
 
     # one run folder per card set, the copy checked in the stand-in's

@@ -1,16 +1,19 @@
 # ==========================================================================
-# loop_post.tcl: duty, span, power and timing checks of the loop bench
+# loop.tcl: whole macro at both span ends, side by side
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] macro.tcl]
 
-set folder $env(SIGNOFF_DIR)
-set times  [macro::analysis_times [file join $folder run.log]]
-if {[llength $times] != 2} {
-    error "run.log holds [llength $times] transient analysis times, 2 expected"
-}
-set low  [macro::loop_figures [file join $folder loop_low.txt]  [lindex $times 0]]
-set high [macro::loop_figures [file join $folder loop_high.txt] [lindex $times 1]]
+# RUN comes about 0.22 ms after enable. At 20.8 us and 21.8 us of mean DCO
+# period, 6.2 ms and 6.5 ms give about 287 cycles each, 15 more than the 16
+# settling cycles and the 256 measured, so a lock up to cycle 32 is still
+# measured from lock. Every cycle is simulated on the bench's critical path.
+set figures [macro::loop_loads {
+    low  5.0e-12 6.2e-3
+    high 6.5e-12 6.5e-3
+}]
+set low  [dict get $figures low]
+set high [dict get $figures high]
 
 measure::print duty_low     [dict get $low duty]
 measure::print duty_high    [dict get $high duty]

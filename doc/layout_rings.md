@@ -10,7 +10,7 @@ The rest of each ring is mirrored about the centre line, SCO to the left and DCO
 
 Above the PMOS array each ring has its tap buffer, again mirrored, and the bias sits above both buffers across the full width. The tap buffers and the bias are drawn as rows of devices, NMOS rows above a substrate tie strip and PMOS rows below an NWell tie strip, with one Metal3 track per net and row and Metal4 joiners between the rows. Each tap buffer takes node 4 on TopMetal1 from that node's dummy capacitor. Its lines (NB, PB, RUN, RUNB, VDD and VSS) run on Metal4 verticals at fixed distances from the centre line (85.5 to 90.5 um), so the two buffers see mirrored wiring, and the same verticals continue up into the bias. RUN reaches each side's reset devices on Metal5 and RUNB on Metal4.
 
-The four 676 um rhigh line resistors (NBS, NBD, PBS and PBD to their diode nodes) stand between the two tap buffers on the centre line. Each is 26 strips of 0.5 by 26 um in series, and the 104 strips are interleaved one strip per resistor in the repeated order RNS, RND, RPS, RPD at a 1.2 um pitch. The two resistors of each line pair (RNS and RND, RPS and RPD) are neighbours in every group of four, so their centroids lie one pitch (1.2 um) apart along x and their lengths are identical. The series joints are on Metal3 above and below the strips, and both ends of every resistor leave at the bottom. Magic writes rhigh without nSD and EXTBlock, so both layers are written over the strips as a GDS cell of their own (rings_markers) and read back read-only.
+The four 312 um rhigh line resistors (NBS, NBD, PBS and PBD to their diode nodes, about 1 MOhm each) stand between the two tap buffers on the centre line. Each is 12 strips of 0.5 by 26 um in series, and the 48 strips are interleaved one strip per resistor in the repeated order RNS, RND, RPS, RPD at a 1.2 um pitch. The two resistors of each line pair (RNS and RND, RPS and RPD) are neighbours in every group of four, so their centroids lie one pitch (1.2 um) apart along x and their lengths are identical. The series joints are on Metal3 above and below the strips, and both ends of every resistor leave at the bottom. Magic writes rhigh without nSD and EXTBlock, so both layers are written over the strips as a GDS cell of their own (rings_markers) and read back read-only.
 
 The 5 pF timer capacitor is painted as a single 57.7 um square MIM over the bias devices, left of the centre line (centre at x = -81.15 um). The kit's Magic generator stops at 30 um a side, and netgen would merge split parts to a device of a different size, so the single square matches the schematic's one device. Its bottom plate is on the VSS line through Metal5, and its top plate reaches the ramp node through TopMetal1.
 

@@ -2,7 +2,7 @@
 
 ## 1. Design
 
-These benches cover the findings R1, R2, R3, R6 and R12 of the design review.
+These benches cover the findings R1, R2, R3, R6, R12 and R25 of the design review.
 Each runs the rings and the bias of grosc_core without the flip-flop and
 the level shifters, and holds or drives b_out from the bench. They are Tcl
 scripts that write plain ngspice decks, run them two at a time with one
@@ -36,16 +36,17 @@ Each bench copies the netlists of the cells and the SPICE levels to its run
 folder at its start and prints their checksums, so that all its runs
 simulate one netlist. REVIEW_NETLIST names an earlier copy to run instead.
 A run that stops with "Timestep too small" is reported with its time and
-the element that ngspice names. The DCO ring bench and the bias bench run
-such a case again on the stand-in cards and label its figures so, and the
-R3 and bound benches leave it out, because their comparisons hold only
-within one card set. The make targets are listed below.
+the element that ngspice names. The DCO ring bench, the bias bench and the
+line-kick bench run such a case again on the stand-in cards and label its
+figures so, and the R3 and bound benches leave it out, because their
+comparisons hold only within one card set. The commands are listed below.
 
 | Command | Bench | Runs |
 |---|---|---|
 | `make review-r1` | benches/r1_ring.tcl | DCO at four codes with b_out high, five corners |
 | `make review-r3` | benches/r3_coupling.tcl | parts a, b and c of sections 4 to 6, kit's cards |
 | `make review-bias` | benches/bias_lines.tcl | bias line offsets at 0, 27 and 70 C |
+| `make review-lines` | benches/line_kicks.tcl | line kicks and settling after RUN at tt and ff (note on bias line kicks and settling after RUN) |
 | `make standin-bound` | benches/standin_bound.tcl | kit's cards against stand-in cards (note on the error bound of the stand-in cards) |
 
 The options of the benches are listed below.
@@ -56,34 +57,37 @@ The options of the benches are listed below.
 | REVIEW_TRTOL | 1 | trtol of every deck |
 | REVIEW_NETLIST | none | folder of an earlier netlist copy to run instead of the project's |
 | REVIEW_CARDS | kit | card sets of the R3 bench, kit and standin |
-| STANDIN_CARDS | /tmp/grosc-standin-cards | folder of the stand-in copy, one for each bench that runs at once |
+| STANDIN_CARDS | build/standin-cards | folder of the stand-in copy, one for each bench that runs at once |
 
 ## 2. Netlists
 
-The recorded runs of sections 3 to 6, 8 and 10 simulate the netlists listed below,
-those of the project when the runs were made. The bias raises RUN about
-0.21 ms after EN at tt and opens the line bypass about 0.17 ms later, and
-stage_load has k = 6 (note on the core cells).
+The recorded runs simulate one of the two netlist sets listed below. The
+runs of sections 3 to 6 and 8 use the 1 MOhm set, the project's netlists
+since each ring's line resistors became rhigh 0.5/312 um (about 1.0 MOhm
+at 27 C). The run of section 10 and the figures marked 2.2 MOhm use the
+earlier set, whose line resistors were rhigh 0.5/676 um. In both the bias
+raises RUN about 0.21 ms after EN at tt and opens the line bypass about
+0.17 ms later, and stage_load has k = 6 (note on the core cells).
 
-| File | md5, first eight digits |
-|---|---|
-| stage.spice | e6d397fb |
-| stage_load.spice | 9e2ec9ad |
-| bias.spice | ed7ea96b |
-| cobank.spice | 95cc9f64 |
-| cmbank.spice | 9aa4b4a2 |
-| tapbuf.spice | 90133633 |
-| ring.spice | ae2b1370 |
-| grosc_core.spice | b699c71b |
+| File | 1 MOhm set, md5 | 2.2 MOhm set, md5 |
+|---|---|---|
+| stage.spice | e6d397fb | e6d397fb |
+| stage_load.spice | 9e2ec9ad | 9e2ec9ad |
+| bias.spice | 01b658e1 | ed7ea96b |
+| cobank.spice | b181f5fc | 95cc9f64 |
+| cmbank.spice | 2b0d8276 | 9aa4b4a2 |
+| tapbuf.spice | 90133633 | 90133633 |
+| ring.spice | ae2b1370 | ae2b1370 |
+| grosc_core.spice | b699c71b | b699c71b |
 
-The bank schematics have since drawn each bit as units of the bit 0 size
-(cobank.spice b181f5fc, cmbank.spice 2b0d8276), which moves each bit's nominal
-value by less than 0.1 % (capacitor bank layout, section 5); none of the
-runs here was repeated on them.
+The banks of the 1 MOhm set draw each bit as units of the bit 0 size,
+which moves each bit's nominal value by less than 0.1 % (capacitor bank
+layout, section 5), so the two sets differ in the line resistors and, to
+that extent, in the banks.
 
 Section 7 also records runs on an earlier copy, in which the bias raised
 RUN at about 0.31 ms and released the bypass with it (bias.spice 9afcc2dc,
-cmbank.spice a76000a3, the rest as above).
+cmbank.spice a76000a3, the rest as in the 2.2 MOhm set).
 
 ## 3. R1 and R6: the DCO ring bench
 
@@ -96,69 +100,90 @@ capacitor corner of its process. The window holds five DCO periods from
 350 us after RUN. For node 1 it prints the worst, over the window, of its
 lowest point before each rising edge (R1) and of its value at each rising
 DCO clock edge, where b_out changes and Cm switches in the loop (R6), both
-from VSS. The run below was made with REVIEW_JOBS=4. Every case ran first
-on the kit's cards; 14 of the 20 ran to their end, in 103 to 171 s of CPU.
-The six at ss and ss_high with the top or bottom codes at 0.9 V, and all
-four at ss_high, stopped at RUN: at 338.22 us (ss) and 368.83 us (ss_high),
-node vdda, after 4 s of CPU each. Those six ran again on the stand-in cards,
-in 165 to 180 s each, and are marked below.
+from VSS.
+
+The run below simulated the 1 MOhm set of section 2 with REVIEW_JOBS=1.
+Every case ran first on the kit's cards, and 15 of the 20 ran to their
+end, in 126 to 256 s of CPU. Five stopped with 'Timestep too small' at
+node vdda: ss at the top three codes at 338.44 us, ss_high at 384 and 96 at
+369.24 us, each after 4 to 7 s of CPU, and ff_low at 256 and 64 at
+278.07 us after 29 s. Those five ran again on the stand-in cards, in 174 to
+232 s each, and are marked below.
 
 | Corner | Co | Cm | Period | Spread | Node 1 at edge start | Node 1 at clock edge | Cards |
 |---|---|---|---|---|---|---|---|
-| tt | 511 | 127 | 23.9222 us | 192.6 ns | -0.154 mV | 0.760 mV | kit |
-| tt | 384 | 96 | 23.4552 us | 153.6 ns | -0.214 mV | 0.520 mV | kit |
-| tt | 256 | 64 | 22.9368 us | 164.6 ns | -0.247 mV | 0.372 mV | kit |
-| tt | 128 | 32 | 22.5218 us | 68.1 ns | -0.293 mV | 0.272 mV | kit |
-| ss | 511 | 127 | 19.2694 us | 54.6 ns | 0.186 mV | 0.661 mV | stand-in |
-| ss | 384 | 96 | 19.9359 us | 26.7 ns | 0.078 mV | 0.304 mV | kit |
-| ss | 256 | 64 | 19.5098 us | 27.0 ns | -0.166 mV | 0.115 mV | kit |
-| ss | 128 | 32 | 18.0583 us | 47.0 ns | -0.359 mV | -0.018 mV | stand-in |
-| ff | 511 | 127 | 33.6381 us | 245.8 ns | 1.125 mV | 2.028 mV | kit |
-| ff | 384 | 96 | 32.9850 us | 161.9 ns | 1.319 mV | 2.145 mV | kit |
-| ff | 256 | 64 | 32.2640 us | 202.9 ns | 1.199 mV | 1.972 mV | kit |
-| ff | 128 | 32 | 31.5532 us | 231.1 ns | 1.150 mV | 1.929 mV | kit |
-| ss_high | 511 | 127 | 25.5200 us | 55.8 ns | -0.567 mV | 0.017 mV | stand-in |
-| ss_high | 384 | 96 | 25.0825 us | 35.4 ns | -0.608 mV | -0.074 mV | stand-in |
-| ss_high | 256 | 64 | 24.4096 us | 92.5 ns | -0.715 mV | -0.164 mV | stand-in |
-| ss_high | 128 | 32 | 24.4474 us | 373.6 ns | -0.740 mV | -0.120 mV | stand-in |
-| ff_low | 511 | 127 | 25.1277 us | 104.3 ns | 1.667 mV | 2.887 mV | kit |
-| ff_low | 384 | 96 | 24.5872 us | 108.0 ns | 1.752 mV | 2.750 mV | kit |
-| ff_low | 256 | 64 | 24.0395 us | 112.4 ns | 1.596 mV | 2.438 mV | kit |
-| ff_low | 128 | 32 | 23.5232 us | 77.7 ns | 1.375 mV | 2.110 mV | kit |
+| tt | 511 | 127 | 23.1318 us | 42.2 ns | 0.069 mV | 0.897 mV | kit |
+| tt | 384 | 96 | 22.6618 us | 20.1 ns | -0.107 mV | 0.584 mV | kit |
+| tt | 256 | 64 | 22.1663 us | 43.1 ns | -0.134 mV | 0.496 mV | kit |
+| tt | 128 | 32 | 21.6881 us | 19.6 ns | -0.151 mV | 0.275 mV | kit |
+| ss | 511 | 127 | 19.1843 us | 24.9 ns | 0.216 mV | 0.711 mV | stand-in |
+| ss | 384 | 96 | 18.7868 us | 17.1 ns | 0.166 mV | 0.460 mV | stand-in |
+| ss | 256 | 64 | 18.3803 us | 17.3 ns | -0.071 mV | 0.192 mV | stand-in |
+| ss | 128 | 32 | 18.6852 us | 13.1 ns | -0.343 mV | 0.073 mV | kit |
+| ff | 511 | 127 | 31.5870 us | 73.2 ns | 1.132 mV | 2.129 mV | kit |
+| ff | 384 | 96 | 30.9249 us | 37.8 ns | 1.490 mV | 2.220 mV | kit |
+| ff | 256 | 64 | 30.2432 us | 53.7 ns | 1.273 mV | 1.968 mV | kit |
+| ff | 128 | 32 | 29.5867 us | 51.0 ns | 0.998 mV | 1.676 mV | kit |
+| ss_high | 511 | 127 | 26.5328 us | 44.1 ns | -0.505 mV | 0.113 mV | kit |
+| ss_high | 384 | 96 | 25.0541 us | 8.5 ns | -0.597 mV | -0.022 mV | stand-in |
+| ss_high | 256 | 64 | 25.4448 us | 107.5 ns | -0.628 mV | -0.066 mV | kit |
+| ss_high | 128 | 32 | 24.9032 us | 62.8 ns | -0.703 mV | -0.066 mV | kit |
+| ff_low | 511 | 127 | 23.6132 us | 10.6 ns | 1.806 mV | 2.816 mV | kit |
+| ff_low | 384 | 96 | 23.0945 us | 14.9 ns | 2.029 mV | 2.919 mV | kit |
+| ff_low | 256 | 64 | 17.0901 us | 3.0 ns | 1.910 mV | 3.063 mV | stand-in |
+| ff_low | 128 | 32 | 22.0822 us | 17.0 ns | 1.319 mV | 1.976 mV | kit |
 
-R1: node 1 starts every rising edge within 1.76 mV of VSS at every corner
-and code, against 2 mV, so the triode tail that the review found at
-10 mV with k = 3 is gone with k = 6. The worst is ff_low, ff at 0.9 V and
-70 C, as the review predicted.
+The worst of each corner is set against the run on the 2.2 MOhm set below.
+That run was made with REVIEW_JOBS=4; 14 of its 20 cases ran to their end
+on the kit's cards in 103 to 171 s of CPU, and six at ss and ss_high that
+stopped at RUN (338.22 us and 368.83 us, node vdda) ran on the stand-in
+cards.
 
-R6: at the clock edge node 1 is up to 2.887 mV from VSS at ff_low and
-2.145 mV at ff, against 2 mV. It misses at ff_low at all four codes and at
-ff at the top three codes; tt and ss are within 0.8 mV. The clock edge
+| Corner | Edge start, 1 MOhm | Edge start, 2.2 MOhm | Clock edge, 1 MOhm | Clock edge, 2.2 MOhm |
+|---|---|---|---|---|
+| tt | -0.151 mV | -0.293 mV | 0.897 mV | 0.760 mV |
+| ss | -0.343 mV | -0.359 mV | 0.711 mV (stand-in) | 0.661 mV (stand-in) |
+| ff | 1.490 mV | 1.319 mV | 2.220 mV | 2.145 mV |
+| ss_high | -0.703 mV | -0.740 mV (stand-in) | 0.113 mV | -0.164 mV (stand-in) |
+| ff_low | 2.029 mV | 1.752 mV | 3.063 mV (stand-in), 2.919 mV on the kit's cards | 2.887 mV |
+
+R1: with 1 MOhm node 1 starts every rising edge within 0.71 mV of VSS at
+tt, ss and ss_high and within 1.49 mV at ff, but at ff_low it starts
+2.029 mV from VSS at 384 and 96 on the kit's cards, 0.029 mV over the
+2 mV, and 1.910 mV at 256 and 64 on the stand-in cards. The bench prints
+this case as a miss and exits with status 1. With the gate-current drop
+halved the DCO runs about 6 % faster at ff and ff_low than with 2.2 MOhm,
+and node 1 starts its edges 0.1 to 0.3 mV further from VSS there. The
+worst with 2.2 MOhm was 1.752 mV, also at ff_low. The miss is new and is
+not yet on signoff/pending.
+
+R6: at the clock edge node 1 is within 0.9 mV of VSS at tt, ss and
+ss_high. It misses the 2 mV at ff by 0.129 mV (511 and 127) and 0.220 mV
+(384 and 96), and at ff_low by 0.816 mV (511 and 127), 0.919 mV (384 and
+96, kit's cards) and 1.063 mV (256 and 64, stand-in cards); the lowest
+codes are within it at both corners (1.676 and 1.976 mV). The clock edge
 comes from the tap, so node 1 is still on its tail when Cm would switch,
-0.8 to 1.2 mV above its lowest point. By the review's own scaling, 39 mV
-giving a bow of 0.56 % FS, 2.9 mV gives about 0.04 % FS. The miss stands on
-signoff/pending as the row r6_clock_rail with its best figure; the
+0.4 to 1.2 mV above its lowest point. By the review's own scaling, 39 mV
+giving a bow of 0.56 % FS, 3.1 mV gives about 0.04 % FS. The miss stands
+on signoff/pending as the row r6_clock_rail with its best figure; the
 attempts so far are k = 4 (2.7 mV at tt, before the stacks) and k = 6.
 
 The period against load is fitted to a line over the four codes where all
 four ran on one card set:
 
-| Corner | Cards | Step per code group | Bow from the line |
-|---|---|---|---|
-| tt | kit | 0.4720 us | -36.21 ns, 2.56 % of the span |
-| ff | kit | 0.6976 us | +26.14 ns, 1.25 % of the span |
-| ff_low | kit | 0.5361 us | -11.82 ns, 0.74 % of the span |
-| ss_high | stand-in | 0.3890 us | -260.74 ns, 22.3 % of the span |
-| ss | mixed card sets | no fit | |
+| Corner | Cards | Step per code group | Bow from the line | 2.2 MOhm run |
+|---|---|---|---|---|
+| tt | kit | 0.4827 us | +8.47 ns, 0.585 % of the span | -36.21 ns, 2.56 % |
+| ff | kit | 0.6683 us | -8.09 ns, 0.403 % of the span | +26.14 ns, 1.25 % |
+| ss, ss_high, ff_low | mixed card sets | no fit | | |
 
-The spread of the periods within each five-period window is 27 to 374 ns,
-as large as the bows, so the periods are still moving 350 us after RUN and
-the bow measures that movement, not the linearity of the period against
-load: at ss_high the bottom codes give a longer period than the codes
-above them. The ring-only characterisation of the trim bench shows the same
-slow movement after a b_out step (note on the trim at the process corners).
-A longer window from a later start is needed for a linearity figure; it was
-not run.
+The spread of the periods within each five-period window is 3 to 108 ns
+with 1 MOhm, against 27 to 374 ns with 2.2 MOhm, as the lines settle
+sooner (note on bias line kicks and settling after RUN, section 6). At tt
+and ff the spreads, 20 to 73 ns, are still larger than the bows, so the
+window does not resolve the linearity of the period against load: a bow
+of 8 ns is within the movement of the periods in the window. A longer window from a later start is needed for a linearity
+figure; it was not run.
 
 ## 4. R3 part a: the SCO against the DCO's state
 
@@ -167,15 +192,27 @@ Part a runs grosc_core_split at tt, 1.0 V and 27 C with codes Co 256 and Cm
 own RUN pins, and with the DCO running and b_out held low, toggled and
 held high. A DCO that starts at RUN pulls the shared diode while its lines
 settle and moves the SCO's period by some 200 ns at first, so the window
-opens 1.2 ms after RUN and spans 17 SCO periods, one beat of the SCO
-against the DCO with b_out low, so that every phase of the DCO's kicks
-falls in it. The toggled b_out comes from a pulse source through 10 kOhm
-whose half period, 22.202 us, is the mean of the two held DCO periods. It
-starts at 0.36 ms, after RUN, and it is not locked to the DCO's edges, so
-Cm switches at every phase of node 1, a harder case than the loop's. All
-four runs ran to their end on the kit's cards. The figures are listed
-below, the worst cycle being the largest difference of one SCO period from
-the same period with the DCO stopped.
+opens 1.2 ms after RUN and spans 17 SCO periods. The SCO slips by about
+0.85 us a cycle against the DCO with b_out low, a whole DCO period in about
+24 SCO periods, so the window meets about 70 % of the phases of the DCO's
+kicks. The toggled b_out comes from a pulse source through 10 kOhm whose
+half period, 21.312 us, is the mean of the two held DCO periods. It starts
+at 0.36 ms, after RUN, and it is not locked to the DCO's edges, so Cm
+switches at every phase of node 1, a harder case than the loop's.
+
+The run on the 1 MOhm set of section 2 is listed below, the worst cycle
+being the largest difference of one SCO period from the same period with
+the DCO stopped. All four runs ran to their end on the kit's cards, in
+344 to 470 s of CPU.
+
+| DCO | DCO period | SCO period | Against stopped | Worst cycle |
+|---|---|---|---|---|
+| stopped | | 21.22059 us | | |
+| running, b_out low | 20.4226 us | 21.27617 us | +55.57 ns | 64.06 ns |
+| running, b_out toggled | 21.3054 us | 21.27004 us | +49.45 ns | 62.37 ns |
+| running, b_out high | 22.2016 us | 21.27213 us | +51.54 ns | 60.34 ns |
+
+The run on the 2.2 MOhm set gave the figures below.
 
 | DCO | DCO period | SCO period | Against stopped | Worst cycle |
 |---|---|---|---|---|
@@ -184,18 +221,24 @@ the same period with the DCO stopped.
 | running, b_out toggled | 22.1991 us | 22.16065 us | +44.06 ns | 49.30 ns |
 | running, b_out high | 23.1268 us | 22.15956 us | +42.98 ns | 48.06 ns |
 
-The four SCO periods differ by up to 47.65 ns against the limit of 2 ns,
-so part a fails. The largest part is a steady shift. A DCO held in reset
-draws a different gate current from its lines than a running one, and the
-difference reaches the SCO through the shared diode, which the SCO's line
-follows through its 2 MOhm. The three running cases still differ by up to
-4.68 ns, 0.021 % of the period, with b_out low against b_out high. By the
-architecture's rule that 1 % FS is a ratio error of 0.07 %, that is
-0.30 % FS between the two ends of the duty. It is a steady effect of the
-DCO's switching pattern on its lines' gate current, and the worst single
-cycle stays within about 5 ns of the mean shift, so no phase of the DCO's
-kicks moves the SCO by more than a few ns. On the stand-in cards, which
-carry no gate current, the steady shift nearly vanishes (section 7).
+With 1 MOhm the four SCO periods differ by up to 55.57 ns against the limit
+of 2 ns, so part a fails, by more than with 2.2 MOhm (47.65 ns). The
+largest part is a steady shift. A DCO held in reset draws a different gate
+current from its lines than a running one, and the difference reaches the
+SCO through the shared diode, which the SCO's line follows through its
+resistor. On the stand-in cards, which carry no gate current, the steady
+shift nearly vanished with 2.2 MOhm (section 7); that comparison was not
+repeated with 1 MOhm.
+
+The three running cases differ by up to 6.12 ns (b_out low against
+toggled) and by 4.03 ns with b_out low against b_out high, against 4.68 ns
+with 2.2 MOhm. The larger, 0.029 % of the period, is about 0.41 % FS by the
+architecture's rule that 1 % FS is a ratio error of 0.07 %. The worst
+single cycle lies up to 8.5 ns from the mean shift with b_out held and
+12.9 ns with b_out toggled, against about 5 ns with 2.2 MOhm, so the
+DCO's kicks now move single SCO periods by about twice as much. This
+follows the larger kicks on the shared diode nodes with 1 MOhm (note on
+bias line kicks and settling after RUN, section 6).
 
 ## 5. R3 part b: two free-running rings
 
@@ -205,60 +248,67 @@ by RUN, on the kit's cards. The beat is the slope of ring B's phase behind
 ring A over 36 periods of ring A from 100 us after RUN, fitted over the
 paired rising tap edges. The expected beat is each ring's own slope times
 the extra load, the slope coming from four runs of one ring alone at
-5.75 and 5.79 pF with the other held in reset over the same window: 0.8247
-ns/fF for ring A and 0.8261 ns/fF for ring B. One 2 fF pair also runs 130
-periods. All 11 runs ran to their end. The figures are listed below, with
-the beat over each third of the window and the phase at its start.
+5.75 and 5.79 pF with the other held in reset over the same window. One
+2 fF pair also runs 130 periods.
+
+On the 1 MOhm set the slopes are 0.7480 ns/fF for ring A and 0.7512 ns/fF
+for ring B, at a period of 21.082 us alone (0.8247 and 0.8261 ns/fF with
+2.2 MOhm). All 11 runs ran to their end, in 173 to 271 s of CPU, and 669 s
+for the long pair. The figures are listed below, with the beat over each
+third of the window and the phase at its start.
 
 | Extra on ring B | Beat | Expected, ring B's slope | Ratio | Phase at start | Thirds, ns/cycle (phase, ns) |
 |---|---|---|---|---|---|
 | 0 | 0.000 ns/cycle | 0 | | 0.00 ns | 0.00 (0), 0.00 (0), 0.00 (0) |
-| 2 fF | 1.531 ns/cycle | 1.652 | 0.927 | 6.82 ns | 2.03 (7), 1.43 (29), 1.26 (46) |
-| 5 fF | 3.871 ns/cycle | 4.130 | 0.937 | 17.08 ns | 5.24 (17), 3.55 (75), 3.20 (118) |
-| 10 fF | 7.642 ns/cycle | 8.261 | 0.925 | 34.59 ns | 10.39 (35), 6.92 (149), 6.37 (233) |
-| 20 fF | 16.100 ns/cycle | 16.522 | 0.974 | 69.31 ns | 20.87 (69), 14.71 (299), 14.52 (476) |
-| 40 fF | 33.760 ns/cycle | 33.044 | 1.022 | 138.60 ns | 43.43 (139), 31.56 (617), 28.81 (996) |
-| 2 fF, 130 periods | 1.162 ns/cycle | 1.652 | 0.703 | 6.82 ns | 1.46 (7), 1.14 (70), 0.99 (119) |
+| 2 fF | 1.451 ns/cycle | 1.502 | 0.966 | 6.90 ns | 1.68 (7), 1.40 (26), 1.36 (43) |
+| 5 fF | 3.557 ns/cycle | 3.756 | 0.947 | 17.27 ns | 4.26 (17), 3.38 (65), 3.34 (106) |
+| 10 fF | 7.136 ns/cycle | 7.512 | 0.950 | 34.89 ns | 8.50 (35), 6.87 (130), 6.54 (213) |
+| 20 fF | 14.622 ns/cycle | 15.024 | 0.973 | 69.86 ns | 17.02 (70), 13.93 (261), 14.22 (428) |
+| 40 fF | 29.751 ns/cycle | 30.047 | 0.990 | 139.89 ns | 34.58 (140), 28.85 (528), 27.66 (873) |
+| 2 fF, 130 periods | 1.233 ns/cycle | 1.502 | 0.821 | 6.90 ns | 1.43 (7), 1.19 (68), 1.15 (120) |
 
-The 2 fF pair drifts at 1.531 ns a cycle against 1.652 expected, within
-the stated tolerance of 0.2 ns a cycle plus 10 % (0.365 ns), so it does not
-lock. The pairs identical to within 0 fF stay in phase, as they must. Every
-pair's beat falls by about a third from the first to the last third of its
-window, in proportion to the extra load and at every phase. That is the
+The 2 fF pair drifts at 1.451 ns a cycle against 1.502 expected, within
+the stated tolerance of 0.2 ns a cycle plus 10 % (0.350 ns), so it does not
+lock. The pair identical to within 0 fF stays in phase, as it must. Every
+pair's beat falls by 16 to 23 % from the first to the last third of its
+window, in proportion to the extra load and at every phase, against about
+a third with 2.2 MOhm (2 fF: 2.03, 1.43 and 1.26 ns/cycle). That is the
 rings' own slope settling as the lines settle after the bypass opens,
 about 0.17 ms after RUN, and not a pull between the rings, which would not
-scale with the extra load. The long 2 fF run therefore reads low against a
-slope taken over the first 36 periods, and section 6 compares it with a
-pair that nothing joins.
+scale with the extra load; the 1 MOhm lines settle sooner. The long 2 fF
+run therefore reads low against a slope taken over the first 36 periods,
+and section 6 compares it with a pair that nothing joins.
 
 ## 6. R3 part c and the decoupling
 
 Part c runs the long 2 fF pair again with each ring on a bias, an IBIAS
 source and a supply of its own, so that only the solver joins the rings.
-Both ran to their end on the kit's cards, and their figures are listed
-below.
+Both ran to their end on the kit's cards (the apart pair in 906 s of CPU),
+and their figures are listed below with those of the 2.2 MOhm set.
 
-| Pair | Beat over 130 periods | Phase at start | Thirds, ns/cycle (phase, ns) |
-|---|---|---|---|
-| shared bias | 1.162 ns/cycle | 6.82 ns | 1.46 (7), 1.14 (70), 0.99 (119) |
-| a bias of each ring's own | 1.100 ns/cycle | 6.94 ns | 1.36 (7), 1.05 (66), 0.98 (111) |
+| Pair | Lines | Beat over 130 periods | Phase at start | Thirds, ns/cycle (phase, ns) |
+|---|---|---|---|---|
+| shared bias | 1 MOhm | 1.233 ns/cycle | 6.90 ns | 1.43 (7), 1.19 (68), 1.15 (120) |
+| a bias of each ring's own | 1 MOhm | 1.163 ns/cycle | 6.94 ns | 1.33 (7), 1.16 (65), 0.98 (114) |
+| shared bias | 2.2 MOhm | 1.162 ns/cycle | 6.82 ns | 1.46 (7), 1.14 (70), 0.99 (119) |
+| a bias of each ring's own | 2.2 MOhm | 1.100 ns/cycle | 6.94 ns | 1.36 (7), 1.05 (66), 0.98 (111) |
 
-The pair on the shared bias drifts at least as fast as the pair that
-nothing joins, in every third of the window and over phases from 7 to
-about 150 ns. Whatever pull the shared bias carries is below the 0.1 ns a
-cycle by which the two runs differ, about 0.12 fF of load at 0.825 ns/fF,
-so the rings show no lock range down to 2 fF, the smallest step of the
-bench. The runs cover phases up to about 150 ns of a 21.7 us period at
-2 fF, and up to about 1.1 us at 40 fF, so they do not sample every phase
-at a small extra load. Part a samples every phase of the DCO's kicks on
-the SCO at about 0.9 us of period difference, and its worst cycle stays
-within about 5 ns of its steady shift.
+With either resistor the pair on the shared bias drifts at least as fast
+as the pair that nothing joins, in every third of the window and over
+phases from 7 to about 170 ns. Whatever pull the shared bias carries is
+below the 0.07 ns a cycle by which the two 1 MOhm runs differ, about
+0.1 fF of load at 0.75 ns/fF, so the rings show no lock range down to
+2 fF, the smallest step of the bench. The runs cover phases up to about
+170 ns of a 21.1 us period at 2 fF, and up to about 1.1 us at 40 fF, so
+they do not sample every phase at a small extra load. Part a samples about
+70 % of the phases of the DCO's kicks on the SCO, and its worst cycle lies
+within 13 ns of its steady shift.
 
 No MIM decoupling on the lines is needed against lock: the lines carry
 only the starvers' gates and 50 fF of wire, and the rings drift apart at
-2 fF. The b_out dependence of part a, 4.68 ns, is a steady effect of the
-gate current through the shared diode, which decoupling on the lines
-would not remove.
+2 fF. The b_out dependence of part a, up to 6.12 ns, and its steady shift
+are effects of the gate current and the kicks through the shared diode,
+which decoupling on the lines would not remove.
 
 ## 7. The default trtol and the lock of two rings
 
@@ -307,14 +357,14 @@ therefore made by the integration. Each ring's edges shorten the time steps
 that the other ring's slow ramps are integrated with, so its truncation
 error depends on the rings' phase, and at trtol 7 that error is about 1 ns
 a cycle, as large as the 2 fF beat. The last two rows are the trtol 1 runs
-of the project's netlist, made by hand with the part c case of the bench
+of the 2.2 MOhm set, made by hand with the part c case of the bench
 before the bench adopted trtol 1. A coupling bench therefore needs trtol 1
 or reltol 1e-5.
 
 Part a of the same trtol 7 run, with its window from 1.2 ms after RUN, is
 listed below. The stand-in cards show the steady shift of section 4 nearly
 gone, 1.6 ns with b_out held, so it is the gate current's. The kit's run
-of the earlier netlist gives the same shift as the project's netlist with
+of the earlier netlist gives the same shift as the 2.2 MOhm set with
 trtol 1.
 
 | DCO | Kit cards, against stopped | Stand-in cards, against stopped |
@@ -333,15 +383,15 @@ mean over four whole cycles of the ring that the line feeds, from 1.0 ms
 after RUN. A line's offset is its voltage minus its diode's: NBS and NBD
 against the NMOS diode (IBIAS), PBS and PBD against the PMOS diode node
 (xcore.xbias.pdiode). The ring currents are the means of the rings' own
-supply sources. The figures are listed below, in mV unless marked. All
-three runs ran to their end on the kit's cards, in 330, 327 and 275 s of
-CPU.
+supply sources. The run on the 1 MOhm lines of section 2 is listed below,
+in mV unless marked. All three runs ran to their end on the kit's cards,
+in 366, 372 and 349 s of CPU.
 
 | Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD | IBIAS | PMOS diode | SCO current | DCO current |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 C | -9.240 | -9.220 | -0.021 | 3.367 | 3.293 | 0.074 | 402.48 | 525.42 | 710.6 nA | 684.0 nA |
-| 27 C | -10.437 | -10.551 | 0.114 | 3.308 | 3.416 | -0.108 | 399.95 | 534.36 | 734.0 nA | 709.8 nA |
-| 70 C | -12.393 | -12.485 | 0.092 | 3.304 | 3.359 | -0.055 | 394.96 | 552.62 | 781.3 nA | 761.7 nA |
+| 0 C | -4.511 | -4.464 | -0.047 | 1.707 | 1.580 | 0.128 | 402.34 | 525.52 | 736.6 nA | 708.6 nA |
+| 27 C | -5.059 | -5.199 | 0.140 | 1.516 | 1.633 | -0.117 | 399.68 | 534.63 | 760.7 nA | 735.7 nA |
+| 70 C | -6.074 | -6.208 | 0.134 | 1.568 | 1.618 | -0.050 | 394.55 | 552.96 | 809.2 nA | 788.9 nA |
 
 The change of each mean from the four cycles before is listed below, in
 mV. It shows how far the means are settled and how far a four-cycle mean
@@ -349,35 +399,55 @@ resolves a ring-to-ring difference.
 
 | Temperature | NBS | NBD | NBS - NBD | PBS | PBD | PBS - PBD |
 |---|---|---|---|---|---|---|
-| 0 C | 0.004 | 0.062 | -0.058 | 0.035 | -0.049 | 0.084 |
-| 27 C | 0.094 | -0.032 | 0.126 | -0.063 | 0.160 | -0.223 |
-| 70 C | -0.018 | 0.024 | -0.042 | 0.066 | 0.011 | 0.055 |
+| 0 C | -0.054 | 0.107 | -0.161 | 0.205 | -0.028 | 0.232 |
+| 27 C | 0.058 | -0.047 | 0.105 | -0.022 | 0.164 | -0.186 |
+| 70 C | -0.044 | -0.045 | 0.001 | 0.105 | 0.130 | -0.025 |
 
-The gate current of each NMOS line drops it 9.2 mV below its diode at 0 C,
-10.4 to 10.6 mV at 27 C and 12.4 to 12.5 mV at 70 C, across 2 MOhm. Each
-PMOS line sits 3.3 to 3.4 mV above its diode at every temperature. The
-ring-to-ring differences are 0.02 to 0.11 mV on the NMOS lines and 0.05 to
-0.11 mV on the PMOS lines, and they move by up to 0.14 mV from 27 C to 0
-or 70 C. These figures lie within the 0.06 to 0.22 mV by which the
-four-cycle means still move, so the bench resolves the ring-to-ring
-difference and its drift to about 0.2 mV, and shows only that both are
-below it. The ratio-drift line of the error budget allows a ring-to-ring
-threshold drift of about 0.027 mV (e = 2 dVt / Veff = 0.027 % at Veff =
-0.2 V), which these runs cannot resolve. A longer window, or the difference
-taken over many cycles of both rings, is needed for that.
+The same bench on the 2.2 MOhm lines (rhigh 0.5/676 um, bias.spice
+ed7ea96b, the other netlists as in section 2 then), on the kit's cards in
+330, 327 and 275 s of CPU, gave the offsets below, in mV.
+
+| Temperature | NBS | NBD | PBS | PBD | SCO current | DCO current |
+|---|---|---|---|---|---|---|
+| 0 C | -9.240 | -9.220 | 3.367 | 3.293 | 710.6 nA | 684.0 nA |
+| 27 C | -10.437 | -10.551 | 3.308 | 3.416 | 734.0 nA | 709.8 nA |
+| 70 C | -12.393 | -12.485 | 3.304 | 3.359 | 781.3 nA | 761.7 nA |
+
+With 1 MOhm the gate current of each NMOS line drops it 4.5 mV below its
+diode at 0 C, 5.1 to 5.2 mV at 27 C and 6.1 to 6.2 mV at 70 C, 0.49 of the
+drop across 2.2 MOhm, close to the ratio of the resistor lengths (0.46).
+Each PMOS line sits 1.5 to 1.7 mV above its diode at every temperature,
+against 3.3 to 3.4 mV. The smaller drop raises both ring currents by about
+3.6 % at every temperature, and the diode voltages stay within 0.5 mV of
+the 2.2 MOhm run.
+
+The ring-to-ring differences are 0.05 to 0.14 mV on the NMOS lines and
+0.05 to 0.13 mV on the PMOS lines, and they move by up to 0.25 mV from
+27 C to 0 or 70 C. That is of the order of the up to 0.23 mV by which the
+four-cycle means still move, as it was with 2.2 MOhm, so the bench shows
+only that both the difference and its drift are below about 0.25 mV. The
+ratio-drift line of the error budget allows a ring-to-ring threshold drift
+of about 0.027 mV (e = 2 dVt / Veff = 0.027 % at Veff = 0.2 V), which these
+runs cannot resolve. A longer window, or the difference taken over many
+cycles of both rings, is needed for that.
 
 The SCO and DCO currents differ by 3 %, since the rings carry different
 loads on node 1 and draw current for their own switching. The common drop
-lowers both currents by about 13 % against the stand-in cards at 27 C (note
-on the error bound of the stand-in cards, section 3).
+across 2.2 MOhm lowered both currents by about 13 % against the stand-in
+cards at 27 C (note on the error bound of the stand-in cards, section 3);
+that comparison was not repeated on the 1 MOhm lines.
 
 ## 9. Stops
 
 With trtol 1, every run of these benches on the kit's cards ran to its end
-except the six of section 3 at ss and ss_high, which stopped at RUN, at
-338.22 us and 368.83 us, node vdda. The loop's corner runs stop at ss at
-the same point (note on the whole-macro timestep stop, section 4), so the
-ss stop at RUN is one repeatable case for the ring decks and the macro.
+except in the DCO ring bench of section 3. On the 1 MOhm set five of its
+cases stopped at node vdda: three at ss at 338.44 us and one at ss_high at
+369.24 us, at RUN, and one at ff_low at 278.07 us. On the 2.2 MOhm set six
+at ss and ss_high stopped at RUN, at 338.22 us and 368.83 us. The loop's
+corner runs stop at ss at the same point (note on the whole-macro timestep
+stop, section 4), so the ss stop at RUN is one repeatable case for the ring
+decks and the macro. The line-kick bench ran its four cases at tt and ff to
+their end (note on bias line kicks and settling after RUN, section 5).
 
 ## 10. R2: the ring-ratio sweep
 
@@ -394,7 +464,7 @@ step, with the sample's own Tlow and the typical die's step at that
 temperature. The drift is the duty's move from 27 C with the codes held,
 in %FS of a 0.6 duty span. It leaves out the loop itself, which would
 move b_out with the duty, and the change of the step with the die, both
-of second order. The recorded run simulated the netlists of section 2.
+of second order. The recorded run simulated the 2.2 MOhm set of section 2.
 
 A test shows that a seed draws one die. tests/same_die_check.tcl runs
 sample 5 twice, with Cm at 57 and at 20 and b_out low so that the code
@@ -459,7 +529,7 @@ line.
 
 To set the gate current's part apart, eight samples ran again on the
 stand-in cards, every point of them and of the typical die, as
-`R2_CARDS=standin REVIEW_NETLIST=<copy of the section 2 netlists>
+`R2_CARDS=standin REVIEW_NETLIST=<copy of the 2.2 MOhm set of section 2>
 tclsh benches/r2_ratio.tcl 3 6 9 10 17 20 2 5`. All 30 runs reached their
 end. The drift to 70 C on the two card sets is listed below.
 
@@ -470,7 +540,7 @@ end. The drift to 70 C on the two card sets is listed below.
 
 The drift stays with the gate current off, within 0.75 %FS of the kit's
 figure in every sample, so it comes from the devices' own mismatch and not
-from the gate current across the 2 MOhm line resistors. The eight samples
+from the gate current across the 2.2 MOhm line resistors. The eight samples
 on the stand-in cards give a drift sigma of 1.45 %FS at 70 C and 0.50 %FS
 at 0 C.
 

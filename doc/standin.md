@@ -10,10 +10,12 @@ the kit's ngspice model folder in which every `swigate = 1.0` of
 sg13g2_moslv_parm.lib and sg13g2_moshv_parm.lib is set to 0.0, so that the
 PSP cards carry no gate current. Nothing else in the cards changes.
 
-The copy lies outside the repository, in /tmp/grosc-standin-cards unless
-STANDIN_CARDS names another folder, and is never committed. It is rebuilt at
-the start of every run, so two runs at once need two STANDIN_CARDS folders. A
-folder that exists and holds no marker of an earlier copy is never replaced.
+The copy lies in the checkout's build folder, build/standin-cards, unless
+STANDIN_CARDS names another folder, so two checkouts on one machine never
+share it. git ignores build/, and a folder elsewhere in the repository is
+refused, so the copy is never committed. It is rebuilt at the start of every
+run, so two runs at once need two STANDIN_CARDS folders. A folder that exists
+and holds no marker of an earlier copy is never replaced.
 
 The copy's own relative `.include` lines are made absolute, 94 of them in the
 present kit. ngspice searches sourcepath before the including file's folder,
@@ -49,7 +51,8 @@ The options of `make standin` are listed below.
 | AT | none | comma-separated name=number pairs, where vdd and temp replace the corner's own and other names become parameters |
 | DECK, POST | none | a deck and its post script in place of a bench of the configuration |
 | COMMAND, CELL | none | a command and its cells in place of a bench of the configuration |
-| STANDIN_CARDS | /tmp/grosc-standin-cards | folder of the copy, outside the repository |
+| STANDIN_CARDS | build/standin-cards | folder of the copy, in build/ or outside the repository |
+| PROGRESS | none | with a deck, the expected DCO period, for a progress line every 5 s |
 
 A run prints every figure line that the bench printed, then one line that
 names the card set, the bench, the corner and the run folder. It fails with
