@@ -241,7 +241,8 @@ of the ring-ratio sweep and the bank layout.
        as two one-thread ngspice processes. The stand-in loop bench left CI.
        A faster integration setting only where its duty error against
        reltol 1e-5 stays within 0.08 %FS.
-     - CI's recorded wall time (README, section 5). The comparison of
+     - CI's recorded wall time (README, section 5): 2187 s on a clean
+       clone, the loop bench 2063 s of it. The comparison of
        settings (note on the integration settings, section 7): on the kit's
        cards trap and trtol 3 stop the ring-only deck at or after RUN, and
        trap stops the whole macro at both loads, so the loop bench keeps

@@ -142,7 +142,7 @@ stand on the pending list as tool rows.
 The loop bench (benches/loop.tcl) is a command bench. It starts the two
 loads, 5.0 pF to 6.2 ms and 6.5 pF to 6.5 ms, as two one-thread ngspice
 processes side by side, each in its own folder, and fails when either run
-fails. Its wall time is that of one load, about 290 DCO cycles at about
+fails. Its wall time is that of one load, about 290 DCO cycles at 7 to
 8 CPU-s each. Faster integration settings were compared by the duty error
 they cause (doc/tran_step.md section 7). Trap and trtol 3 stopped the kit's
 cards at or after RUN, so the bench keeps gear, reltol 1e-4 and trtol 1.
@@ -156,6 +156,8 @@ eight cores.
 
 | Run | Figure | Source |
 |---|---|---|
+| whole CI run, clean clone of commit 3570f14, HOME an empty folder | 2187 s wall (36 minutes), SIGNOFF OPEN, make test 368 passed, 0 failed, planted fault caught; loop bench span 0.598, 1.64 uW, 0 late b_out changes | 8 cores, no other runs on the machine |
+| loop bench in that CI run | 2063 s wall from its start, 2003 and 1993 CPU-s for the two loads, 7.2 CPU-s per DCO cycle | kit's cards, tt, trtol 1, 1 MOhm lines |
 | sign-off loop bench alone, `signoff sim signoff/grosc.toml loop --corner tt`, stops 6.2 and 6.5 ms | 2350 s wall, 2296 and 2287 CPU-s, 8.0 CPU-s per DCO cycle, 6.15 ms CPU a time point | kit's cards, tt, trtol 1, 1 MOhm lines, four to six other runs on the machine |
 | earlier CI runs, the two loads one after the other and a stand-in loop bench beside them | 3369 to 4479 s wall (56 to 75 minutes) | clean clones of 9ee8bcb and earlier, 2.2 MOhm lines |
 | ring-only characterisation of one trim point, windows after the lines settle (1.75 ms a run) | 535 s on the stand-in cards, 840 s on the kit's cards with trtol 1 | tt, tclsh tcl/standin.tcl run trim tt, doc/trim_corners.md section 4 |
