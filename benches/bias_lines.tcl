@@ -3,6 +3,7 @@
 # ==========================================================================
 
 source [file join [file dirname [file normalize [info script]]] ring_decks.tcl]
+source [file join $decks::root tcl lines.tcl]
 
 set temps  [expr {[llength $argv] ? $argv : {0 27 70}}]
 set folder [file join $decks::root build review bias]
@@ -35,11 +36,7 @@ set results [decks::run_kit_first $jobs [file join $folder standin]]
 # --------------------------------------------------------------------------
 
 proc difference {table a b} {
-    set result {}
-    foreach x [measure::column $table $a] y [measure::column $table $b] {
-        lappend result [expr {$x - $y}]
-    }
-    return $result
+    return [lines::difference [measure::column $table $a] [measure::column $table $b]]
 }
 
 # Mean over COUNT cycles of the ring whose tap is TAP, from T0, and its
