@@ -157,7 +157,8 @@ eight cores.
 | Run | Figure | Source |
 |---|---|---|
 | whole CI run, clean clone of commit 3570f14, HOME an empty folder | 2187 s wall (36 minutes), SIGNOFF OPEN, make test 368 passed, 0 failed, planted fault caught; loop bench span 0.598, 1.64 uW, 0 late b_out changes | 8 cores, no other runs on the machine |
-| loop bench in that CI run | 2063 s wall from its start, 2003 and 1993 CPU-s for the two loads, 7.2 CPU-s per DCO cycle | kit's cards, tt, trtol 1, 1 MOhm lines |
+| whole CI run, clean clone of commit e713da8, HOME an empty folder | 2267 s wall (38 minutes), SIGNOFF OPEN, make test 368 passed, 0 failed, planted fault caught; loop bench span 0.598, 1.64 uW, 0 late b_out changes, 7.5 CPU-s per DCO cycle | 8 cores, no other runs on the machine |
+| loop bench in the run of 3570f14 | 2063 s wall from its start, 2003 and 1993 CPU-s for the two loads, 7.2 CPU-s per DCO cycle | kit's cards, tt, trtol 1, 1 MOhm lines |
 | sign-off loop bench alone, `signoff sim signoff/grosc.toml loop --corner tt`, stops 6.2 and 6.5 ms | 2350 s wall, 2296 and 2287 CPU-s, 8.0 CPU-s per DCO cycle, 6.15 ms CPU a time point | kit's cards, tt, trtol 1, 1 MOhm lines, four to six other runs on the machine |
 | earlier CI runs, the two loads one after the other and a stand-in loop bench beside them | 3369 to 4479 s wall (56 to 75 minutes) | clean clones of 9ee8bcb and earlier, 2.2 MOhm lines |
 | ring-only characterisation of one trim point, windows after the lines settle (1.75 ms a run) | 535 s on the stand-in cards, 840 s on the kit's cards with trtol 1 | tt, tclsh tcl/standin.tcl run trim tt, doc/trim_corners.md section 4 |
